@@ -1,0 +1,29 @@
+quiescent  supply current with the switch on at zero load
+* ==============================================================================
+* quiescent.sp  every supply and reference current, DAC off
+* ==============================================================================
+.include spice/shemon.spice
+.include benches/fixture.spice
+
+.param itrip=12u
+
+vvin  vin_set  0 pwl(0 0 10u {vdd})
+vdvdd dvdd_set 0 pwl(0 0 2u {dvdd})
+ven   en_set   0 pwl(0 0 20u 0 20.01u {dvdd})
+vtest test_set 0 0
+vc4   c4_set   0 0
+vc3   c3_set   0 0
+vc2   c2_set   0 0
+vc1   c1_set   0 0
+vc0   c0_set   0 0
+vlset lset     0 0
+
+xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
+
+.control
+set filetype=ascii
+save time i(vvin) i(vdvdd) i(vadc) v(xdut.xchannel.gate)
+tran 50n 200u
+write quiescent.raw i(vvin) i(vdvdd) i(vadc) v(xdut.xchannel.gate)
+.endc
+.end

@@ -1,0 +1,67 @@
+* ==============================================================================
+* gate_driver.spice  fault latch, gate pull-up and soft start
+* ==============================================================================
+
+.subckt gate_driver VIN VSS VOUT GATE ENH TRIP NBIAS FAULTN
+
+* ------------------------------------------------------------------------------
+* Fault latch
+* ------------------------------------------------------------------------------
+* AOI21 and inverter, QB = not (TRIP or Q and ENH), so TRIP wins over reset.
+* With ENH low the loop is open and the latch cannot power up set. PMOS bulk to VIN.
+xlp_trip latp TRIP VIN  VIN sg13_hv_pmos w=4u l=0.5u ng=1   ; series with hold pair, doubled
+xlp_hold QB   Q    latp VIN sg13_hv_pmos w=4u l=0.5u ng=1   ; hold path
+xlp_enh  QB   ENH  latp VIN sg13_hv_pmos w=4u l=0.5u ng=1   ; reset path
+xln_trip QB   TRIP VSS  VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; set, fast pull-down of QB
+xln_hold QB   Q    latn VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; hold path
+xln_enh  latn ENH  VSS  VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; hold path
+xqp      Q    QB   VIN  VIN sg13_hv_pmos w=1u l=0.5u ng=1   ; weak pull-up of Q, skew to reset
+xqn      Q    QB   VSS  VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; strong pull-down of Q, skew to reset
+
+* Power-up skew, so the latch also comes up reset if ENH is not yet low
+xcsk_qb  VIN QB  cap_cmim w=5u l=5u                         ; 38 fF, QB follows the VIN ramp
+xcsk_q   Q   VSS cap_cmim w=5u l=5u                         ; 38 fF, Q held at VSS
+
+* ------------------------------------------------------------------------------
+* Fault flag
+* ------------------------------------------------------------------------------
+xfp FAULTN Q VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1          ; drives level_down and wire
+xfn FAULTN Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1          ; drives level_down and wire
+
+* ------------------------------------------------------------------------------
+* Gate control
+* ------------------------------------------------------------------------------
+* ON is high only while ENH is high and the latch is reset.
+xnp_enh  offreq ENH VIN    VIN sg13_hv_pmos w=2u l=0.5u ng=1   ; NAND2
+xnp_qb   offreq QB  VIN    VIN sg13_hv_pmos w=2u l=0.5u ng=1   ; NAND2, fast on a trip
+xnn_enh  offreq ENH nandx  VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; NAND2
+xnn_qb   nandx  QB  VSS    VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; NAND2
+xop      ON     offreq VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2   ; drives the pull-up gate
+xon      ON     offreq VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2   ; pulls the pull-up on within ns
+
+* ------------------------------------------------------------------------------
+* Gate pull-up
+* ------------------------------------------------------------------------------
+xpu GATE ON VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8          ; about 8 mA, 40 pF to VIN-0.2 V in 30 ns
+
+* ------------------------------------------------------------------------------
+* Soft-start sink and Miller capacitor
+* ------------------------------------------------------------------------------
+* The VOUT slope is Isink / (Cmiller + Cgd of the switch). 2.5 uA over 10 pF gives
+* about 0.2 V/us, so about 20 mA into 100 nF with margin for the cap corners.
+xss_sw  GATE ON    sink VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch, full supply
+xss_src sink NBIAS VSS  VSS sg13_hv_nmos w=2.5u l=4u ng=1   ; 2.5 uA from NBIAS, 23 mA at ff
+xcm1 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quarter
+xcm2 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quarter
+xcm3 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quarter
+xcm4 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quarter
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xcw_trip   TRIP   VSS cparasitic c=20f
+xcw_enh    ENH    VSS cparasitic c=30f
+xcw_faultn FAULTN VSS cparasitic c=30f
+xcw_on     ON     VSS cparasitic c=20f
+
+.ends gate_driver

@@ -20,8 +20,8 @@ vlset lset     0 pwl(0 0.104 2u 0.104 162u 0.136)
 
 xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 
-* latch reset
-.nodeset v(xdut.xchannel.xdriver.q)=0 v(xdut.xchannel.xdriver.qb)={vdd}
+* latch reset, held through the operating point
+.ic v(xdut.xchannel.xdriver.q)=0 v(xdut.xchannel.xdriver.qb)={vdd}
 
 .control
 set filetype=ascii

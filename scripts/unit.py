@@ -55,7 +55,7 @@ def main():
     deck = pathlib.Path(args.deck).resolve()
     text = deck.read_text()
     title, _, body = text.partition("\n")
-    uses = re.findall(r"^\*\s*uses:\s*(.+)$", text, re.MULTILINE)
+    uses = re.findall(r"^\*[ \t]*uses:[ \t]*(.*)$", text, re.MULTILINE)
     blocks = " ".join(uses).split()
 
     tag = f"{deck.stem}_{args.corner}" + (f"_s{args.seed}" if args.seed else "")

@@ -33,7 +33,7 @@ xidac2   IDM   NBIAS VSS VSS sg13_hv_nmos w=9.93u l=4u ng=1 ; W trimmed 1 % for 
 * Cascode gate for sense_mirror
 * ------------------------------------------------------------------------------
 * A 2 uA copy runs through a scaled replica of the mirror cascode (0.25 uA/um)
-* stacked on a triode device gated by NCAS, which sets about 0.42 V under the
+* stacked on a triode device gated by NCAS, which sets about 0.44 V under the
 * sense cascodes at 12 uA a unit.
 xncsink  NCP   NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1    ; 2 uA, same density as the diode
 xncdiode NCP   NCP   VIN VIN sg13_hv_pmos w=4u l=4u ng=1    ; gm/ID 5.4, L 4u for matching

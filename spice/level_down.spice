@@ -1,14 +1,18 @@
 * ==============================================================================
-* level_down.spice  VIN to DVDD inverter for the fault flag
+* level_down.spice  VIN-domain fault flag to DVDD
 * ==============================================================================
+* The pull-up is an NMOS follower from DVDD driven by the VIN-domain flag, so
+* FAULT cannot rise while VIN is too low to drive that gate.
 
-.subckt level_down DVDD VSS IN OUT
+.subckt level_down VIN DVDD VSS IN OUT
 
-* The PMOS gate rises above its source to VIN, so it is held off without a
-* separate shifter. PMOS bulk to DVDD.
-xp OUT IN DVDD DVDD sg13_hv_pmos w=2u l=0.5u ng=1            ; hv PMOS is slow at 1.08 V, so doubled
-xn OUT IN VSS  VSS  sg13_hv_nmos w=1u l=0.6u ng=1            ; gate sees VIN
+* fault flag on VIN
+xpv FLAG IN   VIN  VIN sg13_hv_pmos w=1u   l=0.5u ng=1  ; light load, full supply
+xnv FLAG IN   VSS  VSS sg13_hv_nmos w=1u   l=0.6u ng=1  ; light load, full supply
 
-xcw_out OUT VSS cparasitic c=20f
+* output on DVDD
+xnu DVDD FLAG OUT  VSS sg13_hv_nmos w=4u   l=0.6u ng=1  ; follower, gate at VIN passes all of DVDD
+xnd OUT  IN   VSS  VSS sg13_hv_nmos w=2u   l=0.6u ng=1  ; pull-down while no fault
+xkp OUT  DVDD VSS  VSS sg13_hv_nmos w=0.3u l=20u ng=1   ; keeper, holds OUT low while VIN is absent
 
 .ends level_down

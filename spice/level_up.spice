@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Input inverter on DVDD
 * ------------------------------------------------------------------------------
-xinp inb IN DVDD DVDD sg13_hv_pmos w=2u l=0.5u ng=1          ; hv PMOS is slow at 1.08 V, so doubled
+xinp inb IN DVDD DVDD sg13_hv_pmos w=2u l=0.5u ng=1          ; slow at 1.08 V so doubled, bulk to DVDD
 xinn inb IN VSS  VSS  sg13_hv_nmos w=1u l=0.6u ng=1          ; minimum hv NMOS
 
 * ------------------------------------------------------------------------------

@@ -44,8 +44,8 @@ xota   VIN  VSS  DRN VS  OTAOUT IOTA ota
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-xcw_vs  VS  VSS cparasitic c=30f   ; replica drain to MC
-xcw_drn DRN VSS cparasitic c=30f   ; strap tap to OTA input
+xcw_vs  VS     VSS cparasitic c=30f   ; replica drain to MC
+xcw_drn DRN    VSS cparasitic c=30f   ; strap tap to OTA input
 xcw_mcg OTAOUT VSS cparasitic c=20f   ; OTA output to MC gate
 
 .ends sense_core

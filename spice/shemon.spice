@@ -30,7 +30,7 @@ xup_c3   VIN VSS DVDD CODE3 C3H   level_up
 xup_c2   VIN VSS DVDD CODE2 C2H   level_up
 xup_c1   VIN VSS DVDD CODE1 C1H   level_up
 xup_c0   VIN VSS DVDD CODE0 C0H   level_up
-xdown    DVDD VSS FAULTN FAULT level_down
+xdown    VIN DVDD VSS FAULTN FAULT level_down
 
 * routing between blocks
 xcw_sns   SNS   VSS cparasitic c=50f   ; core to mirror and DAC

@@ -43,6 +43,7 @@ let band_240 = abs(isense - isense_240_ua) - 1.8
 meas tran settle_s when band_240 = 0 cross=last from=10u to=15u
 let settle_us = (settle_s - 11u) * 1e6
 echo "settle_after_edge_us = $&settle_us"
+
 * Recovery from switch off
 meas tran isense_on_ua avg isense from=34.5u to=35u
 let band_on = abs(isense - isense_on_ua) - 0.6
@@ -50,6 +51,7 @@ meas tran recover_off_s when band_on = 0 cross=last from=30u to=35u
 let recovery_off_us = (recover_off_s - 30.2u) * 1e6
 echo "recovery_switch_off_us = $&recovery_off_us"
 
+* Cascode gate levels
 meas tran mcg_off_v   avg v(mcg) from=23u to=24u
 meas tran mcg_zero_v  avg v(mcg) from=4u to=5u
 meas tran mcg_240_v   avg v(mcg) from=14u to=15u

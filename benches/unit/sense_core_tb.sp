@@ -25,7 +25,8 @@ set num_threads=1
 dc iload 0 160m 2m
 let isense = i(vsns) * 1e6
 let dvs = (v(xcore.vs) - v(drn)) * 1e6
-let iota_supply = i(vcore) * 1e6
+let ota_supply = i(vcore) * 1e6
+* Sense current, replica Vds error and ratio error
 meas dc isense_10_ua  find isense at=10m
 meas dc isense_50_ua  find isense at=50m
 meas dc isense_100_ua find isense at=100m
@@ -42,7 +43,9 @@ echo "error_10_pct = $&error_10_pct"
 echo "error_50_pct = $&error_50_pct"
 echo "error_100_pct = $&error_100_pct"
 echo "error_150_pct = $&error_150_pct"
-meas dc iota_supply_ua find iota_supply at=100m
+
+* Supply and cascode gate
+meas dc ota_supply_ua find ota_supply at=100m
 meas dc vmcg_10  find v(mcg) at=10m
 meas dc vmcg_150 find v(mcg) at=150m
 meas dc vs_150 find v(xcore.vs) at=150m

@@ -1,0 +1,56 @@
+# ==============================================================================
+# Makefile  shemon builds, testbenches, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/shemon.toml
+SIM     := signoff sim $(CONFIG)
+RESULTS := build/signoff/shemon.sim
+
+.PHONY: all main test gmid signoff plots review review-d1 review-d10 clean
+
+all: test main
+
+# ------------------------------------------------------------------------------
+# Main job: the whole channel at typical, with its plots
+# ------------------------------------------------------------------------------
+main:
+	$(SIM) channel --corner tt --samples 0
+	$(SIM) sense_dc --corner tt --samples 0
+	$(SIM) trip_step --corner tt --samples 0
+	$(PYTHON) scripts/plots.py --sense $(RESULTS).sense_dc/spec/sense_dc/tt \
+	    --step $(RESULTS).trip_step/spec/trip_step/tt --out plots
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Review runs, outside CI
+# ------------------------------------------------------------------------------
+review: review-d1 review-d10
+
+# D1: the sense gain with the bus resistance doubled, in a copy of the project
+review-d1:
+	rm -rf build/review/d1 && mkdir -p build/review/d1
+	rsync -a --exclude build --exclude .git ./ build/review/d1/
+	sed -i 's/^rbus_\(src\|drn\) \(.*\) 20m /rbus_\1 \2 40m /' build/review/d1/spice/switch_array.spice
+	grep -c ' 40m ' build/review/d1/spice/switch_array.spice | grep -qx 2
+	cd build/review/d1 && $(SIM) sense_dc --corner tt --samples 0
+	cd build/review/d1 && $(SIM) sense_dc --corner ff_cold --samples 0
+
+# D10: the replica's four fingers against one main unit at equal bias
+review-d10:
+	$(PYTHON) scripts/unit.py benches/unit/replica_unit_tb.sp --corner tt
+	$(PYTHON) scripts/unit.py benches/unit/replica_unit_tb.sp --corner ff_cold
+
+clean:
+	rm -rf build

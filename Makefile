@@ -2,7 +2,8 @@
 # Makefile  shemon builds, testbenches, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/shemon.toml
 SIM     := signoff sim $(CONFIG)
 RESULTS := build/signoff/shemon.sim
@@ -12,9 +13,16 @@ RESULTS := build/signoff/shemon.sim
 all: test main
 
 # ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+$(PYTHON):
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir numpy scipy matplotlib pytest gdstk
+
+# ------------------------------------------------------------------------------
 # Main job: the whole channel at typical, with its plots
 # ------------------------------------------------------------------------------
-main:
+main: $(PYTHON)
 	$(SIM) channel --corner tt --samples 0
 	$(SIM) sense_dc --corner tt --samples 0
 	$(SIM) trip_step --corner tt --samples 0
@@ -24,10 +32,10 @@ main:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-gmid:
+gmid: $(PYTHON)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 signoff:
@@ -48,7 +56,7 @@ review-d1:
 	cd build/review/d1 && $(SIM) sense_dc --corner ff_cold --samples 0
 
 # D10: the replica's four fingers against one main unit at equal bias
-review-d10:
+review-d10: $(PYTHON)
 	$(PYTHON) scripts/unit.py benches/unit/replica_unit_tb.sp --corner tt
 	$(PYTHON) scripts/unit.py benches/unit/replica_unit_tb.sp --corner ff_cold
 

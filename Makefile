@@ -8,7 +8,7 @@ CONFIG  := signoff/shemon.toml
 SIM     := signoff sim $(CONFIG)
 RESULTS := build/signoff/shemon.sim
 
-.PHONY: all main test gmid signoff plots review review-d1 review-d10 clean
+.PHONY: all main test gmid signoff review review-d1 review-d10 clean
 
 all: test main
 

@@ -46,14 +46,13 @@ signoff:
 # ------------------------------------------------------------------------------
 review: review-d1 review-d10
 
-# D1: the sense gain with the bus resistance doubled, in a copy of the project
+# D1: the sense gain with every strap segment doubled, in a copy of the project
 review-d1:
 	rm -rf build/review/d1 && mkdir -p build/review/d1
 	rsync -a --exclude build --exclude .git ./ build/review/d1/
-	sed -i 's/^rbus_\(src\|drn\) \(.*\) 20m /rbus_\1 \2 40m /' build/review/d1/spice/switch_array.spice
-	grep -c ' 40m ' build/review/d1/spice/switch_array.spice | grep -qx 2
-	cd build/review/d1 && $(SIM) sense_dc --corner tt --samples 0
-	cd build/review/d1 && $(SIM) sense_dc --corner ff_cold --samples 0
+	$(PYTHON) scripts/double_straps.py build/review/d1/spice/switch_array.spice
+	cd build/review/d1 && $(SIM) sense_dc --corner tt --samples 0 --out build/d1_tt
+	cd build/review/d1 && $(SIM) sense_dc --corner ff_cold --samples 0 --out build/d1_ff_cold
 
 # D10: the replica's four fingers against one main unit at equal bias
 review-d10: $(PYTHON)

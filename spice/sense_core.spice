@@ -14,18 +14,20 @@ xrep0  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a mai
 xrep1  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a main unit
 xrep2  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a main unit
 xrep3  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a main unit
+xrep4  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a main unit
+xrep5  VS   GATE SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; one finger of a main unit
 
 * ------------------------------------------------------------------------------
 * Neighbouring main units
 * ------------------------------------------------------------------------------
-xmain0 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain1 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain2 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain3 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain4 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain5 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain6 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
-xmain7 DRN  GATE SRC SRC sg13_hv_pmos w=10u  l=0.5u ng=4   ; main unit, 4 x 2.5u
+xmain0 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain1 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain2 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain3 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain4 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain5 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain6 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
+xmain7 DRN  GATE SRC SRC sg13_hv_pmos w=15u  l=0.5u ng=6   ; main unit, 6 x 2.5u
 
 * ------------------------------------------------------------------------------
 * Edge dummies

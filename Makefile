@@ -8,7 +8,7 @@ CONFIG  := signoff/shemon.toml
 SIM     := signoff sim $(CONFIG)
 RESULTS := build/signoff/shemon.sim
 
-.PHONY: all main test gmid signoff review review-d1 review-d10 clean
+.PHONY: all main test gmid layout layout-plot signoff review review-d1 review-d10 clean
 
 all: test main
 
@@ -22,7 +22,7 @@ $(PYTHON):
 # ------------------------------------------------------------------------------
 # Main job: the whole channel at typical, with its plots
 # ------------------------------------------------------------------------------
-main: $(PYTHON)
+main: $(PYTHON) layout
 	$(SIM) channel --corner tt --samples 0
 	$(SIM) sense_dc --corner tt --samples 0
 	$(SIM) trip_step --corner tt --samples 0
@@ -38,6 +38,13 @@ test: $(PYTHON)
 gmid: $(PYTHON)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
+layout: $(PYTHON)
+	$(PYTHON) layout/sense_core.py --out build/layout/sense_core.gds
+
+# picture of the drawn core for the README, drawn by KLayout's Python
+layout-plot: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/sense_core.py --png build/layout/sense_core.gds plots/sense_core_layout.png
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -47,10 +54,15 @@ signoff:
 review: review-d1 review-d10
 
 # D1: the sense gain with every strap segment doubled, in a copy of the project
-review-d1:
+review-d1: layout
 	rm -rf build/review/d1 && mkdir -p build/review/d1
 	rsync -a --exclude build --exclude .git ./ build/review/d1/
+	mkdir -p build/review/d1/build/layout
+	cp build/layout/sense_core.gds build/review/d1/build/layout/
 	$(PYTHON) scripts/double_straps.py build/review/d1/spice/switch_array.spice
+	# signoff takes the nearest enclosing repository as the project
+	cd build/review/d1 && git init -q && git add -A && \
+	    git -c user.name=make -c user.email=make@localhost commit -qm "doubled straps"
 	cd build/review/d1 && $(SIM) sense_dc --corner tt --samples 0 --out build/d1_tt
 	cd build/review/d1 && $(SIM) sense_dc --corner ff_cold --samples 0 --out build/d1_ff_cold
 

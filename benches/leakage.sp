@@ -1,12 +1,15 @@
 leakage  off-state current into VOUT held at 0 V
 * ==============================================================================
-* leakage.sp  switch off by EN low, VOUT at 0 V
+* leakage.sp  switch held off by EN low, VOUT at 0 V
 * ==============================================================================
 .include spice/shemon.spice
 .include benches/fixture.spice
 
 .param itrip=12u
 
+* ------------------------------------------------------------------------------
+* Power-up with EN low
+* ------------------------------------------------------------------------------
 vvin  vin_set  0 pwl(0 0 10u {vdd})
 vdvdd dvdd_set 0 pwl(0 0 2u {dvdd})
 ven   en_set   0 0
@@ -23,8 +26,8 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 
 .control
 set filetype=ascii
-save time i(vvout)
-tran 100n 60u
-write leakage.raw i(vvout)
+save time i(vvout) v(vin) v(xdut.xchannel.gate)
+tran 0.5u 60u
+write leakage.raw i(vvout) v(vin) v(xdut.xchannel.gate)
 .endc
 .end

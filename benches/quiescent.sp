@@ -7,9 +7,14 @@ quiescent  supply current with the switch on at zero load
 
 .param itrip=12u
 
+* ------------------------------------------------------------------------------
+* Power-up and turn-on
+* ------------------------------------------------------------------------------
+.param ten=12u
+
 vvin  vin_set  0 pwl(0 0 10u {vdd})
 vdvdd dvdd_set 0 pwl(0 0 2u {dvdd})
-ven   en_set   0 pwl(0 0 20u 0 20.01u {dvdd})
+ven   en_set   0 pwl(0 0 {ten} 0 {ten+10n} {dvdd})
 vtest test_set 0 0
 vc4   c4_set   0 0
 vc3   c3_set   0 0
@@ -23,7 +28,7 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 .control
 set filetype=ascii
 save time i(vvin) i(vdvdd) i(vadc) v(xdut.xchannel.gate)
-tran 50n 200u
+tran 0.5u 110u
 write quiescent.raw i(vvin) i(vdvdd) i(vadc) v(xdut.xchannel.gate)
 .endc
 .end

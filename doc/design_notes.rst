@@ -21,11 +21,13 @@ Each entry gives the failure met while building, its cause and its fix.
 2.1 On-resistance above the plan
 --------------------------------
 
-The 1000 units measure 0.62 ohm at tt and 0.90 ohm at ss_hot (switch_ron),
-where the plan assumed 0.4 and 0.65 ohm. The hv PMOS at L = 0.5 um carries
-less current per width than assumed. The limit of 1.0 ohm is met, and the
-stretch goal of 0.7 ohm is missed. A larger array is the fix and is left
-for the corner work.
+The first array of 1000 units of four 2.5 um fingers measured 0.90 ohm at
+ss_hot, where the plan assumed 0.65 ohm. The hv PMOS at L = 0.5 um carries
+less current per width than assumed. Every unit, the replica alike, now has
+six fingers of 2.5 um, and the array is 16 instances of 62 units. The
+on-resistance at ss_hot is in the results table (switch_ron), and soft
+start, inrush, trip response and off-leakage were run again on this array in
+the same sign-off run.
 
 2.2 Operating point without convergence
 ---------------------------------------
@@ -40,9 +42,14 @@ removes it, and costs a few pA.
 ------------------------------------
 
 With .nodeset the operating point of test_trip came out with the fault
-latch set, because gmin stepping loses the hint. The transient testbenches
-hold the latch reset through the operating point with .ic, released at
-t = 0, and fail unless GATE is low at the start.
+latch set, because gmin stepping loses the hint, and at ss_cold the operating
+point of the whole channel fails and the transient start that follows leaves
+the latch in either state whatever .ic says. Every bench now starts as the
+chip does: VIN ramps with EN low, which resets the latch, EN rises with at
+most 70 mA of load, and the bench moves to what it measures once the soft
+start has ended. sense_dc is a load staircase after turn-on, and trip_dc
+turns on at 70 mA, moves to 104 mA and ramps at 0.2 mA/us. No bench holds a
+latch with .ic or .nodeset.
 
 2.4 FAULT high while VIN ramps
 ------------------------------
@@ -61,8 +68,8 @@ fault is flagged.
 * OTA: a wide-swing NMOS mirror lost gain near the top of its output through
   impact ionisation in the output cascode, so the mirror is a stacked diode.
   The input pair was raised to 1600 um2 each to hold the offset sigma at
-  0.38 mV over 30 samples. The compensation was cut from 3 pF to 1.2 pF for
-  settling.
+  0.38 mV over 30 samples. The compensation was first cut from 3 pF to
+  1.2 pF for settling, which proved too little in the soft start (2.9).
 * sense_mirror: substrate current in the ISENSE cascode at ff_hot moved the
   output 0.14 %, so an NMOS with its gate at VIN was added in series.
 * dac and bias: switching the IDAC sink at its gate dipped NBIAS by 170 mV,
@@ -81,4 +88,85 @@ fault is flagged.
 
 The sign-off netlist check does not read the kit's Rparasitic metal
 resistor, so the bus resistances in switch_array and the pin strap in bias
-are written as plain resistors, the form an extraction gives to wires.
+are written as plain resistors, the form an extraction gives to wires. The
+strap segments carry the aluminium tc1 of 3.53e-3 that the kit's Rparasitic
+would give, so the straps read right at 85 C. The refusal stands in
+signoff/pending as a 'tool:' row.
+
+2.7 Strap gradient
+------------------
+
+With all bus resistance lumped between the pins and single SRC and DRN
+nodes, every unit saw the same Vds and no row could see the gradient along
+the straps. A hand model of 60 mohm straps fed from one end put a replica at
+mid-array 2 % low and one at the far end 7 % low at ff_cold. The array is
+now 16 instances on 60 mohm ladders of 3.53 mohm segments. VIN feeds the
+source strap at one end and VOUT leaves the drain strap at the other, so the
+two gradients partly cancel, and the sense core taps both straps three
+quarters of the way from the third to the fourth instance, where the local
+Vds equals the array's mean. make review-d1 doubles every segment to show
+the sensitivity.
+
+2.8 Transients that stop with 'timestep too small'
+--------------------------------------------------
+
+With method=gear and reltol=1e-4, about a third of the transient runs
+stopped with 'timestep too small' at node vin, at the comparator's Schmitt
+snap on the trip edge or where the OTA wakes up during the soft start. Only
+the step history decided which runs stopped. A current tolerance of 0.1 nA
+(abstol) and first-order Gear (maxord=1) let every run of sense_dc, trip_dc
+and trip_step finish at all five corners, with trip points within 0.05 mA of
+the second-order runs that did finish. 0.1 nA is below every figure's
+resolution, the smallest being the off-leakage in nA.
+
+2.9 Loop stability in the soft start
+------------------------------------
+
+While the switch is saturated in the soft start, the replica sees the
+cascode's follower gain near 1 and the loop gain is highest. With 1.2 pF of
+compensation the phase margin there was a few degrees at ff_cold. The
+compensation capacitor is now a 72 um square MIM of 7.9 pF, the largest
+the kit's cmim allows, and sense_loop opens the loop fully on and at four
+saturated points.
+
+2.10 Gate below VSS in a hard short
+-----------------------------------
+
+A hard short on VOUT while the switch was on pulled GATE to about -1.2 V
+through the 10 pF Miller capacitor and the switch's Cgd, which puts 4.9 V
+across the gate oxide. Once the soft start has ended, a 300 um NMOS now holds
+GATE to VSS. It conducts in reverse too, so GATE stays near VSS in the short,
+and it is released by the same signal that starts the pull-up.
+
+2.11 DVDD lost while on, and the supply crossing
+------------------------------------------------
+
+With VIN present, losing DVDD and EN left every level_up output in its last
+state, so the switch stayed on and EN could not clear the latch. A VIN-domain
+detector now raises LOST while DVDD is missing and forces every level_up
+output low. The level_up loads were sized against VIN 3.0 V, which left too
+little margin at slow, -40 C, VIN 3.6 V and DVDD 1.08 V, so they were made
+longer, and the project's row channel_supply_crossing runs the whole channel
+at that pairing.
+
+2.12 Devices inside the model card
+----------------------------------
+
+Some devices were outside the hv model card's range (W 0.30 to 10 um per
+finger, L at most 10 um): the sense mirror's, DAC's and OTA's wide fingers
+and the keepers at L = 20 and 60 um. Wide devices are now more fingers and
+long ones are series stacks of 10 um. tests/test_device_range.py reads every
+spice/ file and fails on a size outside the range.
+
+2.13 Test-mode dwell
+--------------------
+
+The first test_trip held each code for 1.5 us, while the comparator needs
+about 1 us to trip at 1 mA of overdrive once its input is driven by the real
+sense mirror. A code just over the threshold then tripped in the following
+dwell and read 5 mA high, and a code read at the FAULT edge could fall in a
+common-bits step. The comparator's delay for one DAC step to 1 mA of load
+over the trip is now a bench of its own (comparator_delay), which the
+project's row test_dwell_rule holds to a third of the 4 us dwell at every
+corner. test_trip takes k as the first code whose dwell ends with FAULT
+high.

@@ -2,50 +2,109 @@
 shemon design review findings
 ===============================
 
-1 Findings
-==========
+1 Findings on the plan
+======================
 
 The plan was reviewed against the specification before design work. The
 table below gives each finding, its fix and the test or run that shows it.
-Figures are from the schematic at the run named, with no layout.
+Figures and verdicts of the rows named here are in the results table of the
+README, which is generated from one sign-off run.
 
 =====  =========================================  ========================================  ===========================================================
 Item   Failing case and fix                       Shown by                                  Status
 =====  =========================================  ========================================  ===========================================================
-D1     Bus resistance outside the replica's       sense_dc gain_error_pct; make review-d1   Met at tt, gain error 0.004 % with 20 mohm a side.
-       reference. Replica source and OTA input    (bus doubled to 40 mohm a side)           review-d1 is a make target and has not been run yet.
+D1     Bus resistance outside the replica's       sense_gain_error; make review-d1          Met. review-d1 doubles every strap segment in a copy and
+       reference. Replica source and OTA input    (every strap segment doubled)             reruns sense_dc at tt and ff_cold (section 3).
        on the SRC and DRN straps.
-D2     ITRIP into a PMOS diode. The bench draws   trip_dc, 30 samples at every corner      Met at tt and ff_cold without mismatch (120.45 mA);
-       12 uA out of it, one mirror stage.                                                   the full run gives the mismatch samples.
-D3     Turn-on trips the latch. Soft start by a   channel (inrush figure, 70 mA turn-on)   Met at tt, peak 20.5 mA, no trip at 70 mA.
+D2     ITRIP into a PMOS diode. The bench draws   trip_point, 30 samples at every corner    See the results table.
+       12 uA out of it, one mirror stage.
+D3     Turn-on trips the latch. Soft start by a   channel (inrush figure, 70 mA turn-on)    Met in channel at every corner.
        2.5 uA gate sink and 10 pF Miller cap.
-D4     Latch state undefined at the start.        every bench; GATE checks in measure.py,  Met. The tests include a sweep that fails when GATE rises.
-       Real EN edges, latch reset held through    tests/test_measure.py
-       the operating point, GATE checked.
-D5     Power-up with DVDD absent. Keeper on       channel cases vin_first and dvdd_first    Met at tt.
+D4     Latch state undefined at the start.        every bench; GATE checks in measure.py,   Replaced by D14. No bench holds the latch with .ic or
+       Real EN edges and GATE checked.            tests/test_measure.py                     .nodeset any more.
+D5     Power-up with DVDD absent. Keeper on       channel cases vin_first and dvdd_first    Met in channel at every corner.
        each level_up output, latch skewed to
        reset, FAULT flag that needs VIN.
-D6     One-sided test-mode quantisation.          test_trip                                 Met at tt, code 25, 2.04 mA.
+D6     One-sided test-mode quantisation.          test_trip_match                           See the results table.
        Report (k - 1/2) x 5 mA.
-D7     DAC carry glitch. Common bits first,       test_trip (steps through 15 to 16)        Met at tt; the search passes the carry without a trip.
-       then the new code.
+D7     DAC carry glitch. Common bits first,       test_trip (steps through 15 to 16 and     See the results table.
+       then the new code.                         23 to 24)
 D8     Gate stress at 3.6 V (minor). Stated.      README, section 2                         Stated.
-D9     Replica ratio mismatch. Four replica       sense_offset (100 samples), trip_point    Run in the full sign-off; figure in the design notes
-       instances, 16 switch instances.            (30 samples)                              once recorded.
-D10    Replica fingers narrower than the          make review-d10                           Met, difference below 1e-9 % at tt and ff_cold
-       switch's. Every unit 4 x 2.5 um.                                                     (same finger width, so identical by construction).
-D11    CI time dominated by trip_dc. Runs start   trip_dc run time; CI time                 trip_dc takes about 10 s a run at tt.
-       from an operating point and end at the
-       FAULT edge.
+D9     Replica ratio mismatch. Six replica        sense_offset (100 samples), trip_point    Ratio sigma in section 3.
+       fingers among 48 main fingers, 16 switch   (30 samples)
+       instances.
+D10    Replica fingers narrower than the          make review-d10; the extracted core       review-d10 compares identical models and cannot fail. The
+       switch's. Every unit 2.5 um fingers.                                                 extracted core carries the replica's own drain diffusion.
+D11    CI time dominated by trip_dc.              CI time in the README                     Replaced by D14: trip_dc starts from turn-on.
 D12    Bench load shorts VOUT (minor). 10 mohm    benches/fixture.spice                     Met.
        is the capacitor's series resistance.
 =====  =========================================  ========================================  ===========================================================
 
-The full sign-off run on this state (404 s on 8 cores) gives no figure for
-some mismatch samples and corners, so the rows that show D2, D6, D7 and D9
-over corners and mismatch are open. In 14 of the 150 trip_dc runs, in 3 of
-the 5 test_trip corners and in the channel run at ss_hot, ngspice stops with
-'timestep too small'. In 6 of the 100 sense_dc mismatch samples the DC sweep
-ends with GATE off. Each stands in signoff/pending with its reason, and the
-replica ratio sigma for D9 is not recorded yet. The run review-d1 has not been
-run.
+2 Findings on the first release
+===============================
+
+The first release (the whole channel at typical) was reviewed as netlists
+and benches and run in a clean clone. Its findings are numbered on from the
+plan's.
+
+=====  =========================================  ========================================  ===========================================================
+Item   Failing case and fix                       Shown by                                  Status
+=====  =========================================  ========================================  ===========================================================
+D13    Transients stop at the trip edge with      every row measured at every corner and    Solver settings and bench steps in the design notes,
+       'timestep too small'.                      sample                                    section 2.8. See the results table for any run still open.
+D14    A bench's start depends on the operating   every bench at ss_cold and over the       Met. Every bench ramps VIN with EN low, raises EN with at
+       point. Benches start from EN low and a     samples                                   most 70 mA of load, and then moves to what it measures.
+       real EN edge.
+D15    A hard short on VOUT while on pulls GATE   channel case short_on                     Gate hold NMOS after the soft start (design notes 2.10).
+       below VSS through the Miller capacitor.
+D16    Losing DVDD leaves the switch on.          channel case dvdd_loss                    DVDD detector forces every level_up output low (design
+                                                                                            notes 2.11).
+D17    Loop stability in the soft start not       loop_phase_margin, loop_gain_margin       Compensation raised to 7.9 pF (design notes 2.9).
+       shown. sense_loop also opens the loop      (points on, sat_20ma, sat_30ma,
+       with the switch saturated.                 sat_90ma, sat_100ma)
+D18    test_trip's timing reads the bench. Dwell  test_dwell_rule (comparator_delay);       4 us dwell, at least three comparator delays (design
+       of at least three comparator delays, k     test_trip; tests/test_measure.py          notes, section 2.13).
+       the first code whose dwell ends high.
+D19    Devices outside the model card's range.    tests/test_device_range.py                Met. Wide devices are fingers, long ones series stacks
+                                                                                            (design notes, section 2.12).
+D20    Wire resistance without its temperature    switch_ron at ss_hot; signoff/pending     Straps are plain resistors with tc1=3.53e-3. The kit's
+       coefficient.                               row strap_rparasitic                      Rparasitic is refused by signoff ('tool:' row).
+D21    README figures not from the landed state.  scripts/tables.py, tests/test_tables.py   Met. The results table names its run and commit.
+=====  =========================================  ========================================  ===========================================================
+
+The lesser remarks were mended as follows. The DAC steering switches are four
+times wider, so every bit's cascode stays saturated at ss_cold and 3.0 V.
+level_down has its 20 fF wire load on FAULT again. Comments were brought in
+line with the bias they describe.
+
+3 Second review of the plan
+===========================
+
+Four cases were raised by reading the plan and the specification. Each was
+run as the shortest simulation that shows it.
+
+S1, strap gradient. The netlist had all bus resistance between the pins and
+single SRC and DRN nodes, so every unit saw one Vds. A strap model fed from one
+end showed the replica reading 2 % low at mid-array and 7 % low at the far
+end at ff_cold. The case held. switch_array now has 16 instances along 60 mohm
+ladders, with VIN fed at one end of the source strap and VOUT taken from the
+other end of the drain strap, and the sense core taps both straps at the
+point where the local Vds equals the array's mean (design notes 2.7).
+
+S2, soft start gain. With the switch saturated the follower factor of the
+cascode is near 1 and the loop gain is at its highest. The case held: with
+1.2 pF of compensation the phase margin at 20 mA and ff_cold was a few
+degrees. sense_loop now opens the loop at four saturated points as well as
+fully on, and the compensation is 7.9 pF (design notes 2.9).
+
+S3, supply crossing. VIN and DVDD are independent, and no corner pairs 3.6 V
+with 1.08 V. The case held for the first level_up, whose loads were sized
+against VIN 3.0 V. The project's own row channel_supply_crossing runs the
+whole channel at slow, -40 C, VIN 3.6 V and DVDD 1.08 V, and the level_up
+loads were lengthened (design notes 2.11).
+
+S4, state after a search. The sequencer is not built yet. The rule is in its
+pending row: the result is kept in a register of its own and TEST and CODE
+return to 0 at the end of every search, error and no-trip included, so that
+EN alone clears the latch. test_trip already returns TEST and CODE to 0 and
+then cycles EN with nothing else reset.

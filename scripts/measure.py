@@ -173,14 +173,12 @@ def loop_gain(probe_voltage_run, probe_current_run):
     the current that flows from the driver side to the load side through the
     series probe. The first run injects 1 V in series, the second 1 A into
     the load-side node. T is positive at low frequency for negative feedback.
+    The formula is that of Tian, Visvanathan, Hantgan and Kundert, "Striving
+    for small-signal stability", with the current taken the other way round.
     """
     v1, i1 = probe_voltage_run
-    v2, _ = probe_current_run
-    driver_impedance = v2 / v1
-    load_admittance = i1 / v1
-    loading = driver_impedance * load_admittance
-    forward = 1.0 + loading - 1.0 / v1
-    return -forward / (1.0 + loading)
+    v2, i2 = probe_current_run
+    return -1.0 / (1.0 - 1.0 / (2.0 * (v1 * i2 - i1 * v2) + v1 - i2))
 
 
 def margins(frequency, gain):
@@ -197,6 +195,7 @@ def margins(frequency, gain):
     k = below[0]
     fraction = (0 - np.log(magnitude[k - 1])) / (np.log(magnitude[k]) - np.log(magnitude[k - 1]))
     phase_unity = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    unity = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction
     phase_margin = 180.0 + phase_unity
     under = np.nonzero(phase <= -180)[0]
     if under.size:
@@ -207,33 +206,49 @@ def margins(frequency, gain):
     else:
         # no phase crossover in the sweep, so take the gain where the phase is lowest
         gain_margin = -20.0 * np.log10(magnitude[int(np.argmin(phase))])
-    return float(phase_margin), float(gain_margin), float(frequency[k])
+    return float(phase_margin), float(gain_margin), float(unity)
 
 
 # ------------------------------------------------------------------------------
-# Testbenches
+# Testbench checks
 # ------------------------------------------------------------------------------
 
 FULL_SCALE_UA = 150.0
 GATE_ON_MAX = 0.5
+US = 1e-6
 
 
-def sense_dc(folder):
-    data = read_raw(folder / "sense_dc.raw")
-    load_ma = 1e3 * vector(data, "v(lset)")
-    sense_ua = -1e6 * vector(data, "i(vadc)")
-    gate = vector(data, "v(xdut.xchannel.gate)")
-    if np.max(gate) > GATE_ON_MAX:
-        raise MeasureError(f"GATE reached {np.max(gate):.3f} V during the sweep, so the switch was not on")
-    slope, intercept, inl = line_fit(load_ma, sense_ua, 10.0, 150.0, FULL_SCALE_UA)
-    at_100 = float(np.interp(100.0, load_ma, sense_ua))
-    return {
-        "inl_pct": inl,
-        "gain_error_pct": 100.0 * (at_100 - 100.0) / 100.0,
-        "offset_ma": intercept / slope,
-        "slope_ua_per_ma": slope,
-        "gate_max_v": float(np.max(gate)),
-    }
+def gate_low(time, gate, instant, event):
+    """Fail unless GATE is low (switch on) at the instant."""
+    level = at(time, gate, instant)
+    if level > GATE_ON_MAX:
+        raise MeasureError(f"GATE at {level:.3f} V at {instant / US:.2f} us, "
+                           f"so the switch was not on before {event}")
+
+
+def gate_low_over(time, gate, start, stop, event):
+    """Fail unless GATE stays low over [start, stop]."""
+    highest = float(np.max(window(time, gate, start, stop)))
+    if highest > GATE_ON_MAX:
+        raise MeasureError(f"GATE reached {highest:.3f} V between {start / US:.2f} and "
+                           f"{stop / US:.2f} us, so the switch was not on during {event}")
+
+
+def load_leaves(time, load, level, after=None):
+    """Time at which the load set first rises above level (the first move)."""
+    return crossing(time, load, level + 0.5e-3, rising=True, after=after)
+
+
+def plateaus(time, value, tolerance):
+    """(start, stop, level) of each run of points that stays within tolerance."""
+    runs = []
+    first = 0
+    for k in range(1, len(value) + 1):
+        if k == len(value) or abs(value[k] - value[first]) > tolerance:
+            if time[k - 1] > time[first]:
+                runs.append((float(time[first]), float(time[k - 1]), float(value[first])))
+            first = k
+    return runs
 
 
 def fault_edge(data, dvdd, after=None):
@@ -241,107 +256,314 @@ def fault_edge(data, dvdd, after=None):
     return crossing(time, vector(data, "v(fault)"), dvdd / 2, rising=True, after=after)
 
 
+# ------------------------------------------------------------------------------
+# Sense staircase
+# ------------------------------------------------------------------------------
+
+SETTLED_SHARE = 0.25
+
+
+def sense_levels(time, load, sense):
+    """Load and sense of each step of the staircase, averaged once settled.
+
+    The first plateau is the turn-on level. Every plateau is averaged over
+    the same window at its end, a quarter of the shortest later plateau.
+    """
+    steps = plateaus(time, load, 1e-7)
+    if len(steps) < 4:
+        raise MeasureError(f"{len(steps)} load plateaus where a staircase was expected")
+    length = min(stop - start for start, stop, _ in steps[1:])
+    span = SETTLED_SHARE * length
+    loads, senses = [], []
+    for start, stop, level in steps:
+        loads.append(level)
+        senses.append(average(time, sense, max(start, stop - span), stop))
+    return np.array(loads), np.array(senses), steps[0][1]
+
+
+def sense_dc(folder):
+    data = read_raw(folder / "sense_dc.raw")
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    sense = -vector(data, "i(vadc)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+    loads, senses, first_step = sense_levels(time, load, sense)
+    gate_low(time, gate, first_step, "the staircase")
+    gate_low_over(time, gate, first_step, time[-1], "the staircase")
+    load_ma = 1e3 * loads
+    sense_ua = 1e6 * senses
+    slope, intercept, inl = line_fit(load_ma, sense_ua, 10.0, 150.0, FULL_SCALE_UA)
+    near = np.nonzero(np.isclose(load_ma, 100.0, atol=1e-3))[0]
+    if near.size != 1:
+        raise MeasureError("no step at 100 mA")
+    at_100 = float(sense_ua[near[0]])
+    return {
+        "inl_pct": inl,
+        "gain_error_pct": 100.0 * (at_100 - 100.0) / 100.0,
+        "offset_ma": intercept / slope,
+        "slope_ua_per_ma": slope,
+        "steps": len(loads),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Trip
+# ------------------------------------------------------------------------------
+
+TURN_ON_LOAD = 0.070
+
+
 def trip_dc(folder, dvdd):
     data = read_raw(folder / "trip_dc.raw")
     time = vector(data, "time")
+    load = vector(data, "v(lset)")
     gate = vector(data, "v(xdut.xchannel.gate)")
-    if gate[0] > GATE_ON_MAX:
-        raise MeasureError(f"GATE at {gate[0]:.3f} V at the start, so the latch was not reset")
-    edge = fault_edge(data, dvdd)
-    before = window(time, gate, 0, edge - 1e-6)
-    if np.max(before) > GATE_ON_MAX:
-        raise MeasureError("GATE rose before the FAULT edge")
-    return {"trip_ma": 1e3 * at(time, vector(data, "v(lset)"), edge), "fault_us": 1e6 * edge}
+    move = load_leaves(time, load, TURN_ON_LOAD)
+    gate_low(time, gate, move, "the load left its turn-on level")
+    if at(time, vector(data, "v(fault)"), move) > dvdd / 2:
+        raise MeasureError("FAULT already high when the load leaves its turn-on level")
+    edge = fault_edge(data, dvdd, after=move)
+    gate_low_over(time, gate, move, edge - US, "the ramp")
+    return {"trip_ma": 1e3 * at(time, load, edge), "fault_us": 1e6 * edge}
 
 
 def trip_step(folder, dvdd):
     data = read_raw(folder / "trip_step.raw")
     time = vector(data, "time")
+    load = vector(data, "v(lset)")
     gate = vector(data, "v(xdut.xchannel.gate)")
-    if gate[0] > GATE_ON_MAX:
-        raise MeasureError(f"GATE at {gate[0]:.3f} V at the start, so the latch was not reset")
+    step = load_leaves(time, load, float(load[0]))
+    gate_low(time, gate, step, "the step")
+    if at(time, vector(data, "v(fault)"), step) > dvdd / 2:
+        raise MeasureError("FAULT already high before the step")
     supply = -vector(data, "i(vvin)")
-    cross = crossing(time, vector(data, "v(lset)"), 0.120, rising=True)
+    cross = crossing(time, load, 0.120, rising=True, after=step)
     off = crossing(time, supply, 0.010, rising=False, after=cross)
-    return {"response_us": 1e6 * (off - cross), "fault_us": 1e6 * (fault_edge(data, dvdd) - cross)}
+    return {"response_us": 1e6 * (off - cross), "fault_us": 1e6 * (fault_edge(data, dvdd, after=step) - cross)}
 
 
-def code_at(data, instant, dvdd):
-    time = vector(data, "time")
-    code = 0
-    for bit in range(5):
-        level = at(time, vector(data, f"v(c{bit})"), instant)
-        code |= (level > dvdd / 2) << bit
-    return code
+# ------------------------------------------------------------------------------
+# Test-mode search
+# ------------------------------------------------------------------------------
+
+def code_segments(time, bits, dvdd, start, stop):
+    """(start, stop, code) of each interval over which CODE<4:0> holds still."""
+    edges = []
+    for bit in bits:
+        above = bit > dvdd / 2
+        changes = np.nonzero(above[1:] != above[:-1])[0]
+        for k in changes:
+            instant = float(time[k] + (dvdd / 2 - bit[k]) / (bit[k + 1] - bit[k]) * (time[k + 1] - time[k]))
+            if start < instant < stop:
+                edges.append(instant)
+    bounds = [start] + sorted(edges) + [stop]
+    segments = []
+    for left, right in zip(bounds[:-1], bounds[1:]):
+        if right - left <= 0:
+            continue
+        middle = 0.5 * (left + right)
+        code = sum(int(at(time, bit, middle) > dvdd / 2) << index for index, bit in enumerate(bits))
+        if segments and segments[-1][2] == code:
+            segments[-1] = (segments[-1][0], right, code)
+        else:
+            segments.append((left, right, code))
+    return segments
+
+
+def search_code(time, fault, segments, dvdd):
+    """First code whose dwell ends with FAULT high, as the sequencer reads it.
+
+    Codes must step upward from 0, each step through the bits common to the
+    old and new codes only. FAULT is sampled at the end of each dwell.
+    """
+    if not segments or segments[0][2] != 0:
+        raise MeasureError("the search does not start at code 0")
+    expected = 0
+    previous = 0
+    for start, stop, code in segments:
+        common = previous & expected
+        if code == expected:
+            if at(time, fault, stop) > dvdd / 2:
+                if code == 0:
+                    raise MeasureError("FAULT high at the end of the code 0 dwell")
+                return code, stop
+            previous = code
+            expected = code + 1
+        elif code & ~previous or code & common != common:
+            # Bits that clear in one step cross the threshold a little apart,
+            # so any code between the old code and the common bits is allowed.
+            raise MeasureError(f"code {code} where {expected} or the common bits "
+                               f"{common} were expected")
+    raise MeasureError(f"no code tripped (last code {previous})")
 
 
 def test_trip(folder, dvdd):
     data = read_raw(folder / "test_trip.raw")
     time = vector(data, "time")
     gate = vector(data, "v(xdut.xchannel.gate)")
-    if gate[0] > GATE_ON_MAX:
-        raise MeasureError(f"GATE at {gate[0]:.3f} V at the start, so the latch was not reset")
+    fault = vector(data, "v(fault)")
     test = vector(data, "v(test)")
+    enable = vector(data, "v(en)")
+    load = vector(data, "v(lset)")
+    bits = [vector(data, f"v(c{bit})") for bit in range(5)]
+
     test_on = crossing(time, test, dvdd / 2, rising=True)
-    if at(time, vector(data, "v(fault)"), test_on) > dvdd / 2:
-        raise MeasureError("FAULT already high when the search starts")
-    test_edge = fault_edge(data, dvdd, after=test_on)
     test_off = crossing(time, test, dvdd / 2, rising=False, after=test_on)
-    if test_edge > test_off:
-        raise MeasureError("no code tripped while TEST was high")
-    code = code_at(data, test_edge, dvdd)
-    if code == 0:
-        raise MeasureError("FAULT rose at code 0")
-    load_edge = fault_edge(data, dvdd, after=test_off)
-    load_trip = 1e3 * at(time, vector(data, "v(lset)"), load_edge)
+    gate_low(time, gate, test_on, "the search")
+    if at(time, fault, test_on) > dvdd / 2:
+        raise MeasureError("FAULT already high when the search starts")
+    if float(np.max(window(time, load, 0, test_off))) > 1e-6:
+        raise MeasureError("load current during the search")
+    segments = code_segments(time, bits, dvdd, test_on, test_off)
+    code, dwell_end = search_code(time, fault, segments, dvdd)
+    if any(at(time, bit, test_off + US) > dvdd / 2 for bit in bits):
+        raise MeasureError("CODE not back at 0 after the search")
+
+    en_off = crossing(time, enable, dvdd / 2, rising=False, after=test_off)
+    en_on = crossing(time, enable, dvdd / 2, rising=True, after=en_off)
+    if at(time, load, en_on) > TURN_ON_LOAD + 1e-6:
+        raise MeasureError("load above 70 mA at turn-on")
+    move = load_leaves(time, load, float(at(time, load, en_on)), after=en_on)
+    gate_low(time, gate, move, "the load ramp")
+    if at(time, fault, move) > dvdd / 2:
+        raise MeasureError("FAULT still high after EN was cycled")
+    load_edge = fault_edge(data, dvdd, after=move)
+    gate_low_over(time, gate, move, load_edge - US, "the load ramp")
+    load_trip = 1e3 * at(time, load, load_edge)
     test_trip_ma = (code - 0.5) * 5.0
     return {"test_minus_load_ma": test_trip_ma - load_trip, "test_trip_ma": test_trip_ma,
-            "load_trip_ma": load_trip, "trip_code": code}
+            "load_trip_ma": load_trip, "trip_code": code, "dwell_end_us": dwell_end / US}
 
+
+# ------------------------------------------------------------------------------
+# Supply and switch
+# ------------------------------------------------------------------------------
 
 def quiescent(folder):
     data = read_raw(folder / "quiescent.raw")
     time = vector(data, "time")
     end = time[-1]
     gate = vector(data, "v(xdut.xchannel.gate)")
-    if at(time, gate, end) > GATE_ON_MAX:
-        raise MeasureError("the switch is not on at the end of the run")
+    gate_low_over(time, gate, end - 10 * US, end, "the quiescent window")
     supply = -vector(data, "i(vvin)") - vector(data, "i(vdvdd)") + np.abs(vector(data, "i(vadc)"))
     bias = 10e-6
-    return {"iq_ua": 1e6 * (average(time, supply, end - 10e-6, end) + bias)}
+    return {"iq_ua": 1e6 * (average(time, supply, end - 10 * US, end) + bias)}
 
 
 def switch_ron(folder):
     data = read_raw(folder / "switch_ron.raw")
     time = vector(data, "time")
     end = time[-1]
+    load = vector(data, "v(lset)")
     gate = vector(data, "v(xdut.xchannel.gate)")
-    if at(time, gate, end) > GATE_ON_MAX:
-        raise MeasureError("the switch is not on at the end of the run")
-    drop = average(time, vector(data, "v(vin)") - vector(data, "v(vout)"), end - 2e-6, end)
-    load = average(time, vector(data, "v(lset)"), end - 2e-6, end)
-    if load <= 0:
+    move = load_leaves(time, load, float(load[0]))
+    gate_low(time, gate, move, "the load rose to its test level")
+    gate_low_over(time, gate, move, end, "the on-resistance window")
+    drop = average(time, vector(data, "v(vin)") - vector(data, "v(vout)"), end - 2 * US, end)
+    current = average(time, load, end - 2 * US, end)
+    if current <= 0:
         raise MeasureError("no load current")
-    return {"ron_ohm": drop / load}
+    return {"ron_ohm": drop / current, "load_ma": 1e3 * current}
 
 
 def leakage(folder):
     data = read_raw(folder / "leakage.raw")
     time = vector(data, "time")
     end = time[-1]
-    return {"off_leakage_ua": 1e6 * average(time, vector(data, "i(vvout)"), end - 10e-6, end)}
+    gate = window(time, vector(data, "v(xdut.xchannel.gate)"), end - 10 * US, end)
+    vin = window(time, vector(data, "v(vin)"), end - 10 * US, end)
+    if np.any(gate < vin - 0.3):
+        raise MeasureError("GATE not at VIN, so the switch was not off")
+    return {"off_leakage_ua": 1e6 * average(time, vector(data, "i(vvout)"), end - 10 * US, end)}
+
+
+# ------------------------------------------------------------------------------
+# Drain-equalising loop
+# ------------------------------------------------------------------------------
+
+# Operating points of the loop testbench, in the order the deck runs them.
+LOOP_POINTS = ("on", "sat_20ma", "sat_30ma", "sat_90ma", "sat_100ma")
+SATURATED_VOUT = 2.0
+VOUT_TOLERANCE = 0.05
+HOLD_SHARE = 0.01
+
+
+def plateau_load(point):
+    """Load of a saturated point from its name (sat_20ma is 20 mA)."""
+    return 1e-3 * float(point.removeprefix("sat_").removesuffix("ma"))
+
+
+def operating_check(point, operating):
+    """Fail unless the switch is where the point puts it.
+
+    'on' must be in triode with GATE at VSS. A saturated point must be in
+    saturation with VOUT on its plateau, its load as named, and the source
+    that holds VOUT carrying under 1 % of the load.
+    """
+    vout = float(np.real(vector(operating, "v(vout)"))[0])
+    gate = float(np.real(vector(operating, "v(gate)"))[0])
+    load = float(np.real(vector(operating, "v(lset)"))[0])
+    vsat = float(np.real(vector(operating, "vsat"))[0])
+    hold = float(np.real(vector(operating, "i(vhold)"))[0])
+    if point == "on":
+        if vsat >= 0:
+            raise MeasureError(f"switch not in triode at the 'on' point (vds - vdsat = {vsat:.3f} V)")
+        if abs(gate) > 0.01:
+            raise MeasureError(f"GATE at {gate:.3f} V at the 'on' point, not at VSS")
+        if load <= 0:
+            raise MeasureError(f"no load at the 'on' point ({load:g} A)")
+        return vout, gate
+    expected = plateau_load(point)
+    if abs(load - expected) > 1e-6:
+        raise MeasureError(f"load {1e3 * load:.3f} mA at {point}, not {1e3 * expected:g} mA")
+    if vsat <= 0:
+        raise MeasureError(f"switch not saturated at {point} (vds - vdsat = {vsat:.3f} V)")
+    if abs(vout - SATURATED_VOUT) > VOUT_TOLERANCE:
+        raise MeasureError(f"VOUT {vout:.3f} V at {point}, not at the {SATURATED_VOUT} V plateau")
+    if abs(hold) > HOLD_SHARE * expected:
+        raise MeasureError(f"the VOUT hold carries {1e3 * hold:.3f} mA at {point}, "
+                           f"so the switch does not pass the load")
+    return vout, gate
+
+
+def loop_point(folder, point):
+    vout, gate = operating_check(point, read_raw(folder / f"loop_{point}_op.raw"))
+    runs = []
+    frequencies = []
+    for injection in ("voltage", "current"):
+        data = read_raw(folder / f"loop_{point}_{injection}.raw")
+        runs.append((vector(data, "v(mcg)"), -vector(data, "i(vprobe)")))
+        frequencies.append(vector(data, "frequency"))
+    if frequencies[0].shape != frequencies[1].shape or not np.allclose(frequencies[0], frequencies[1]):
+        raise MeasureError(f"the two injections at {point} have different frequencies")
+    gain = loop_gain(runs[0], runs[1])
+    phase_margin, gain_margin, unity = margins(frequencies[0], gain)
+    return {"pm": phase_margin, "gm": gain_margin, "unity_mhz": unity / 1e6,
+            "dc_db": 20 * math.log10(abs(gain[0])), "vout_v": vout, "gate_v": gate}
+
+
+def worst_margins(points):
+    """Lowest phase margin and lowest gain margin over the points, with their names."""
+    if not points:
+        raise MeasureError("no loop points")
+    phase_point = min(points, key=lambda name: points[name]["pm"])
+    gain_point = min(points, key=lambda name: points[name]["gm"])
+    return phase_point, gain_point
 
 
 def sense_loop(folder):
-    runs = []
-    for name in ("loop_voltage.raw", "loop_current.raw"):
-        data = read_raw(folder / name)
-        runs.append((vector(data, "v(mcg)"), -vector(data, "i(vprobe)")))
-        frequency = vector(data, "frequency")
-    gain = loop_gain(runs[0], runs[1])
-    phase_margin, gain_margin, unity = margins(frequency, gain)
-    return {"phase_margin_deg": phase_margin, "gain_margin_db": gain_margin,
-            "unity_gain_mhz": unity / 1e6, "dc_loop_gain_db": 20 * math.log10(abs(gain[0]))}
+    points = {point: loop_point(folder, point) for point in LOOP_POINTS}
+    phase_point, gain_point = worst_margins(points)
+    figures = {"phase_margin_deg": points[phase_point]["pm"],
+               "gain_margin_db": points[gain_point]["gm"]}
+    for point, result in points.items():
+        figures[f"pm_{point}_deg"] = result["pm"]
+        figures[f"gm_{point}_db"] = result["gm"]
+        figures[f"unity_{point}_mhz"] = result["unity_mhz"]
+        figures[f"dc_gain_{point}_db"] = result["dc_db"]
+        figures[f"vout_{point}_v"] = result["vout_v"]
+        figures[f"gate_{point}_v"] = result["gate_v"]
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -374,6 +596,13 @@ class Scenario:
         return (bool(np.all(gate[powered] > vin[powered] - 0.3)) and bool(np.all(vout < 0.3))
                 and bool(np.all(fault < self.dvdd / 2)))
 
+    def gate_off(self, start, stop):
+        """GATE within 0.3 V of VIN and switch current under 10 mA."""
+        vin = window(self.time, self.v("v(vin)"), start, stop)
+        gate = window(self.time, self.v("v(xdut.xchannel.gate)"), start, stop)
+        supply = window(self.time, -self.v("i(vvin)"), start, stop)
+        return bool(np.all(gate > vin - 0.3)) and bool(np.all(supply < 0.010))
+
     def fault_low(self, start, stop):
         return bool(np.all(window(self.time, self.v("v(fault)"), start, stop) < self.dvdd / 2))
 
@@ -383,6 +612,9 @@ class Scenario:
     def output_up(self, instant):
         vin = at(self.time, self.v("v(vin)"), instant)
         return at(self.time, self.v("v(vout)"), instant) > vin - 0.2
+
+    def gate_on(self, instant):
+        return at(self.time, self.v("v(xdut.xchannel.gate)"), instant) <= GATE_ON_MAX
 
     def sense_ok(self, start, stop, load_ma):
         sense = 1e6 * average(self.time, -self.v("i(vadc)"), start, stop)
@@ -394,19 +626,17 @@ class Scenario:
         return 1e3 * float(np.max(charge))
 
 
-US = 1e-6
-
 # Event times of the channel testbench, in us; the deck holds the same values.
-MAIN = {"en_on": 20, "sense50": 180, "sense100": 210, "step": 220, "fall": 230,
-        "en_off": 285, "en_back": 295, "end": 480}
-VIN_FIRST = {"dvdd_up": 40, "en_on": 60, "end": 230}
-DVDD_FIRST = {"vin_up": 20, "en_on": 50, "end": 220}
-SHORT = {"en_on": 20, "end": 200}
+MAIN = {"en_on": 20, "sense50": 110, "sense100": 125, "step": 130, "fall": 140,
+        "en_off": 195, "en_back": 205, "end": 300}
+VIN_FIRST = {"dvdd_up": 40, "en_on": 60, "end": 160}
+DVDD_FIRST = {"vin_up": 20, "en_on": 50, "end": 150}
+SHORT = {"en_on": 20, "end": 120}
+SHORT_ON = {"en_on": 20, "short": 110, "end": 130}
+DVDD_LOSS = {"en_on": 20, "lost": 110, "back": 130, "en_back": 140, "end": 240}
 
 
-def channel(folder, dvdd):
-    figures = {}
-
+def main_case(folder, dvdd):
     main = Scenario(folder, "main", dvdd)
     t = {key: value * US for key, value in MAIN.items()}
     main.check("off_at_power_up", main.switch_off(0, t["en_on"]))
@@ -414,9 +644,11 @@ def channel(folder, dvdd):
     main.results["main_inrush_ma"] = inrush
     main.check("inrush_under_30ma", inrush <= 30.0)
     main.check("no_trip_at_turn_on", main.fault_low(t["en_on"], t["step"]))
-    main.check("on_after_soft_start", main.output_up(t["sense50"] - 10 * US))
-    main.check("sense_50ma", main.sense_ok(t["sense50"] - 10 * US, t["sense50"], 50))
+    main.check("on_after_soft_start", main.output_up(t["sense50"] - 10 * US)
+               and main.gate_on(t["sense50"] - 10 * US))
+    main.check("sense_50ma", main.sense_ok(t["sense50"] - 5 * US, t["sense50"], 50))
     main.check("sense_100ma", main.sense_ok(t["sense100"] - 5 * US, t["sense100"], 100))
+    main.check("on_before_step", main.gate_on(t["step"]))
     cross = crossing(main.time, main.v("v(lset)"), 0.120, rising=True, after=t["step"])
     try:
         edge = fault_edge(main.data, dvdd, after=t["step"])
@@ -426,44 +658,88 @@ def channel(folder, dvdd):
     supply = -main.v("i(vvin)")
     main.check("switch_off_after_trip",
                bool(np.all(window(main.time, supply, cross + 5 * US, t["en_off"]) < 0.010)))
-    main.check("latched_50us", main.fault_high(t["fall"] + 2 * US, t["fall"] + 52 * US)
+    main.check("latched_50us", main.fault_high(t["fall"] + 2 * US, t["en_off"])
                and bool(np.all(window(main.time, main.v("v(xdut.xchannel.gate)") - main.v("v(vin)"),
-                                      t["fall"], t["fall"] + 50 * US) > -0.3)))
+                                      t["fall"], t["en_off"]) > -0.3)))
     main.check("fault_clears_with_en_low", main.fault_low(t["en_off"] + 3 * US, t["en_back"]))
     main.check("restart_without_trip", main.fault_low(t["en_back"], t["end"]))
-    main.check("on_after_restart", main.output_up(t["end"]))
-    figures.update(main.results)
+    main.check("on_after_restart", main.output_up(t["end"]) and main.gate_on(t["end"]))
+    return main.results
 
+
+def supply_order_cases(folder, dvdd):
+    results = {}
     late = Scenario(folder, "vin_first", dvdd)
     t = {key: value * US for key, value in VIN_FIRST.items()}
     late.check("off_while_dvdd_absent", late.switch_off(0, t["dvdd_up"]))
     late.check("off_until_en", late.switch_off(t["dvdd_up"], t["en_on"]))
-    late.check("turns_on", late.output_up(t["end"]) and late.fault_low(t["en_on"], t["end"]))
-    figures.update(late.results)
+    late.check("turns_on", late.output_up(t["end"]) and late.gate_on(t["end"])
+               and late.fault_low(t["en_on"], t["end"]))
+    results.update(late.results)
 
     early = Scenario(folder, "dvdd_first", dvdd)
     t = {key: value * US for key, value in DVDD_FIRST.items()}
     early.check("off_until_en", early.switch_off(0, t["en_on"]))
     early.check("turn_on_at_70ma_no_trip", early.fault_low(t["en_on"], t["end"]))
-    early.check("turns_on_at_70ma", early.output_up(t["end"]))
-    figures.update(early.results)
+    early.check("turns_on_at_70ma", early.output_up(t["end"]) and early.gate_on(t["end"]))
+    results.update(early.results)
+    return results
 
+
+def short_cases(folder, dvdd):
+    results = {}
     short = Scenario(folder, "short", dvdd)
     t = {key: value * US for key, value in SHORT.items()}
     try:
         edge = fault_edge(short.data, dvdd, after=t["en_on"])
         short.check("trips", True)
-        supply = -short.v("i(vvin)")
-        short.check("switch_off_after_trip",
-                    bool(np.all(window(short.time, supply, edge + 5 * US, t["end"]) < 0.010)))
-        short.results["short_peak_ma"] = 1e3 * float(np.max(supply))
+        short.check("switch_off_after_trip", short.gate_off(edge + 5 * US, t["end"]))
+        short.results["short_peak_ma"] = 1e3 * float(np.max(-short.v("i(vvin)")))
     except MeasureError:
         short.check("trips", False)
         short.check("switch_off_after_trip", False)
-    figures.update(short.results)
+    results.update(short.results)
 
+    hard = Scenario(folder, "short_on", dvdd)
+    t = {key: value * US for key, value in SHORT_ON.items()}
+    gate = hard.v("v(xdut.xchannel.gate)")
+    hard.check("on_before_short", hard.gate_on(t["short"]) and hard.output_up(t["short"])
+               and hard.fault_low(t["en_on"], t["short"]))
+    lowest = float(np.min(gate))
+    hard.results["short_on_gate_min_v"] = lowest
+    hard.check("gate_above_minus_0v3", lowest >= -0.3)
+    supply = -hard.v("i(vvin)")
+    hard.results["short_on_peak_ma"] = 1e3 * float(np.max(window(hard.time, supply, t["short"], t["end"])))
+    try:
+        edge = fault_edge(hard.data, dvdd, after=t["short"])
+        hard.check("trips", True)
+        hard.check("switch_off_after_trip", hard.gate_off(edge + 5 * US, t["end"]))
+    except MeasureError:
+        hard.check("trips", False)
+        hard.check("switch_off_after_trip", False)
+    results.update(hard.results)
+    return results
+
+
+def dvdd_loss_case(folder, dvdd):
+    lost = Scenario(folder, "dvdd_loss", dvdd)
+    t = {key: value * US for key, value in DVDD_LOSS.items()}
+    lost.check("on_before_loss", lost.gate_on(t["lost"]) and lost.output_up(t["lost"]))
+    lost.check("off_within_10us", lost.gate_off(t["lost"] + 10 * US, t["en_back"]))
+    lost.check("fault_low", lost.fault_low(t["en_on"], t["end"]))
+    lost.check("off_until_en", lost.gate_off(t["back"] + 2 * US, t["en_back"]))
+    lost.check("turns_on_again", lost.output_up(t["end"]) and lost.gate_on(t["end"]))
+    return lost.results
+
+
+def channel(folder, dvdd):
+    figures = {}
+    figures.update(main_case(folder, dvdd))
+    figures.update(supply_order_cases(folder, dvdd))
+    figures.update(short_cases(folder, dvdd))
+    figures.update(dvdd_loss_case(folder, dvdd))
     failed = sum(value for key, value in figures.items()
-                 if not key.endswith("_ua") and not key.endswith("_ma"))
+                 if not key.endswith(("_ua", "_ma", "_v")))
     figures["failed_checks"] = failed
     return figures
 

@@ -72,8 +72,9 @@ def main():
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     print(result.stdout[-6000:])
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|doAnalyses",
-                                           result.stdout, re.MULTILINE):
+    failed = r"^\s*Error|simulation\(s\) aborted|doAnalyses|^\s*meas\S*\s.*failed"
+    if result.returncode != 0 or re.search(failed, result.stdout + result.stderr,
+                                           re.MULTILINE | re.IGNORECASE):
         sys.exit(f"unit: ngspice failed, see {folder / 'run.log'}")
 
 

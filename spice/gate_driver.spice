@@ -1,5 +1,5 @@
 * ==============================================================================
-* gate_driver.spice  fault latch, gate pull-up and soft start
+* gate_driver.spice  fault latch, gate pull-up, soft start and clamp
 * ==============================================================================
 
 .subckt gate_driver VIN VSS VOUT GATE ENH TRIP NBIAS FAULTN
@@ -31,13 +31,20 @@ xfn FAULTN Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1          ; drives level_down 
 * ------------------------------------------------------------------------------
 * Gate control
 * ------------------------------------------------------------------------------
-* ON is high only while ENH is high and the latch is reset.
+* offreq is high unless ENH is high and the latch is reset. ON falls, and so
+* turns the pull-up on, only once offreq is high and HOLD has fallen, so the
+* pull-up never fights the gate clamp. With both driven from offreq the
+* test_trip run at tt stopped at the trip edge (timestep too small at vin).
 xnp_enh  offreq ENH VIN    VIN sg13_hv_pmos w=2u l=0.5u ng=1   ; NAND2
 xnp_qb   offreq QB  VIN    VIN sg13_hv_pmos w=2u l=0.5u ng=1   ; NAND2, fast on a trip
 xnn_enh  offreq ENH nandx  VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; NAND2
 xnn_qb   nandx  QB  VSS    VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; NAND2
-xop      ON     offreq VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2   ; drives the pull-up gate
-xon      ON     offreq VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2   ; pulls the pull-up on within ns
+xhip     holdn  HOLD   VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1   ; HOLD inverter
+xhin     holdn  HOLD   VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; HOLD inverter
+xop      ON     offreq VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2   ; NAND2, drives the pull-up gate
+xop_h    ON     holdn  VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2   ; NAND2, drives the pull-up gate
+xon      ON     offreq onx VSS sg13_hv_nmos w=8u l=0.6u ng=2   ; NAND2, pull-up on within ns
+xon_h    onx    holdn  VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2   ; NAND2, pull-up on within ns
 
 * ------------------------------------------------------------------------------
 * Gate pull-up
@@ -57,11 +64,35 @@ xcm3 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quar
 xcm4 GATE VOUT cap_cmim w=41u l=41u                         ; 2.5 pF Miller quarter
 
 * ------------------------------------------------------------------------------
+* Gate hold after the soft start
+* ------------------------------------------------------------------------------
+* HOLD is a latch, set once the soft start has brought GATE near VSS and reset
+* only by offreq, so a GATE pulled up by anything else cannot release it. A
+* wide NMOS then clamps GATE to VSS, and it also conducts in reverse, so a
+* short on VOUT cannot drag GATE far below VSS through the Miller capacitor.
+* HOLD rises through a long PMOS stack over a few us and falls fast. A clamp
+* that came on within ns dropped GATE from about 0.7 V to VSS at once, and
+* the step of VOUT into 100 nF tripped the latch at 50 mA (ss_hot).
+xgdp  gatelow GATE    VIN   VIN sg13_hv_pmos w=0.3u l=10u  ng=1   ; GATE detector, under 0.1 uA on the plateau
+xgdn  gatelow GATE    VSS   VSS sg13_hv_nmos w=1u   l=0.6u ng=1   ; GATE detector, trips near the NMOS threshold
+xhp_off  holdp offreq VIN   VIN sg13_hv_pmos w=1u   l=0.5u ng=1   ; NOR2 of offreq and HOLDB
+xhp_b    holdq holdb  holdp VIN sg13_hv_pmos w=0.3u l=10u  ng=1   ; NOR2, slow rise of HOLD
+xhp_s    HOLD  holdb  holdq VIN sg13_hv_pmos w=0.3u l=10u  ng=1   ; NOR2, slow rise of HOLD
+xhn_off  HOLD  offreq VSS   VSS sg13_hv_nmos w=8u   l=0.6u ng=2   ; drops HOLD within 2 ns of offreq
+xhn_b    HOLD  holdb  VSS   VSS sg13_hv_nmos w=1u   l=0.6u ng=1   ; NOR2 of offreq and HOLDB
+xbp_hold holdbp HOLD  VIN   VIN sg13_hv_pmos w=1u   l=0.5u ng=1   ; NOR2 of HOLD and gatelow
+xbp_low  holdb gatelow holdbp VIN sg13_hv_pmos w=1u l=0.5u ng=1   ; NOR2 of HOLD and gatelow
+xbn_hold holdb HOLD   VSS   VSS sg13_hv_nmos w=1u   l=0.6u ng=1   ; NOR2 of HOLD and gatelow
+xbn_low  holdb gatelow VSS  VSS sg13_hv_nmos w=1u   l=0.6u ng=1   ; NOR2 of HOLD and gatelow
+xhold    GATE  HOLD   VSS   VSS sg13_hv_nmos w=300u l=0.6u ng=30  ; 5 to 7 ohm, GATE above -0.2 V in a short
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 xcw_trip   TRIP   VSS cparasitic c=20f
 xcw_enh    ENH    VSS cparasitic c=30f
 xcw_faultn FAULTN VSS cparasitic c=30f
 xcw_on     ON     VSS cparasitic c=20f
+xcw_hold   HOLD   VSS cparasitic c=20f
 
 .ends gate_driver

@@ -43,11 +43,4 @@ xdum3  SRC  SRC  SRC SRC sg13_hv_pmos w=2.5u l=0.5u ng=1   ; off, replica edge
 xmc    SNS  MCG  VS  VIN sg13_hv_pmos w=10u  l=0.5u ng=2   ; gm/ID 9 at 10 uA keeps MCG below the OTA's top, bulk to VIN
 xota   VIN  VSS  DRN VS  OTAOUT IOTA ota
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw_vs  VS     VSS cparasitic c=30f   ; replica drain to MC
-xcw_drn DRN    VSS cparasitic c=30f   ; strap tap to OTA input
-xcw_mcg OTAOUT VSS cparasitic c=20f   ; OTA output to MC gate
-
 .ends sense_core

@@ -23,14 +23,16 @@ xcomp   VIN VSS ITRIP CMP NBIAS TRIP comparator
 xdriver VIN VSS VOUT GATE ENH TRIP NBIAS FAULTN gate_driver
 
 * logic interface
-xup_en   VIN VSS DVDD EN    ENH   level_up
-xup_test VIN VSS DVDD TEST  TESTH level_up
-xup_c4   VIN VSS DVDD CODE4 C4H   level_up
-xup_c3   VIN VSS DVDD CODE3 C3H   level_up
-xup_c2   VIN VSS DVDD CODE2 C2H   level_up
-xup_c1   VIN VSS DVDD CODE1 C1H   level_up
-xup_c0   VIN VSS DVDD CODE0 C0H   level_up
+xup_en   VIN VSS DVDD EN    ENH   LOST level_up
+xup_test VIN VSS DVDD TEST  TESTH LOST level_up
+xup_c4   VIN VSS DVDD CODE4 C4H   LOST level_up
+xup_c3   VIN VSS DVDD CODE3 C3H   LOST level_up
+xup_c2   VIN VSS DVDD CODE2 C2H   LOST level_up
+xup_c1   VIN VSS DVDD CODE1 C1H   LOST level_up
+xup_c0   VIN VSS DVDD CODE0 C0H   LOST level_up
+xdetect  VIN VSS DVDD LOST dvdd_detect
 xdown    VIN DVDD VSS FAULTN FAULT level_down
+xcw_lost LOST VSS cparasitic c=60f   ; detector to the seven shifters
 
 * routing between blocks
 xcw_sns   SNS   VSS cparasitic c=50f   ; core to mirror and DAC

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(CASES))
 
+import make_cases  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -34,7 +37,9 @@ def run_cli(bench, folder):
 
 def test_line_known_answer(tmp_path):
     figures = measure.sense_dc(case_folder(tmp_path, "sense_line.raw", "sense_dc.raw"))
-    # a +0.9 uA bump at the middle point moves only the intercept, by 0.9/15
+    # a +0.9 uA bump at the middle point moves only the intercept, by 0.9/15;
+    # the 5 uA overshoot at the start of every plateau must not reach the figures
+    assert figures["steps"] == 16
     assert figures["slope_ua_per_ma"] == pytest.approx(1.02, abs=1e-6)
     assert figures["inl_pct"] == pytest.approx(100 * (0.9 - 0.06) / 150, rel=1e-6)
     assert figures["gain_error_pct"] == pytest.approx(5.0, abs=1e-6)
@@ -45,6 +50,15 @@ def least_squares_worst(load, sense):
     design = np.vstack([load, np.ones_like(load)]).T
     coefficients = np.linalg.solve(design.T @ design, design.T @ sense)
     return np.max(np.abs(sense - design @ coefficients))
+
+
+def test_dip_known_answer(tmp_path):
+    figures = measure.sense_dc(case_folder(tmp_path, "sense_dip.raw", "sense_dc.raw"))
+    load = np.arange(10.0, 150.5, 10.0)
+    sense = 1.02 * load + 3.0
+    sense[load == 80.0] += 0.9
+    sense[load == 40.0] -= 1.2
+    assert figures["inl_pct"] == pytest.approx(100 * least_squares_worst(load, sense) / 150, rel=1e-6)
 
 
 @pytest.mark.parametrize("bump, dip", [(0.9, -1.2), (1.2, -0.9)])
@@ -92,20 +106,23 @@ def test_gate_off_during_sweep_fails(tmp_path):
 
 def test_trip_known_crossing(tmp_path):
     figures = measure.trip_dc(case_folder(tmp_path, "trip_ramp.raw", "trip_dc.raw"), 1.2)
-    # FAULT passes 0.6 V at 82.5 us, where the ramp is at 104 + 0.2 x 80.5 mA
-    assert figures["fault_us"] == pytest.approx(82.5, abs=1e-6)
+    # FAULT passes 0.6 V at 172.5 us, where the ramp is at 104 + 0.2 x 80.5 mA
+    assert figures["fault_us"] == pytest.approx(172.5, abs=1e-6)
     assert figures["trip_ma"] == pytest.approx(120.1, abs=1e-6)
 
 
 def test_trip_threshold_follows_dvdd(tmp_path):
     folder = case_folder(tmp_path, "trip_ramp.raw", "trip_dc.raw")
-    # at DVDD = 1.6 V the 0.8 V level is passed at 82.75 us
-    assert measure.trip_dc(folder, 1.6)["fault_us"] == pytest.approx(82.75, abs=1e-6)
+    # at DVDD = 1.6 V the 0.8 V level is passed at 172.75 us
+    figures = measure.trip_dc(folder, 1.6)
+    assert figures["fault_us"] == pytest.approx(172.75, abs=1e-6)
+    assert figures["trip_ma"] == pytest.approx(120.15, abs=1e-6)
 
 
 def test_falling_fault_edge_fails(tmp_path):
+    # FAULT high from the start and falling at 172.5 us
     folder = case_folder(tmp_path, "trip_falling.raw", "trip_dc.raw")
-    with pytest.raises(measure.MeasureError, match="rising"):
+    with pytest.raises(measure.MeasureError, match="FAULT already high"):
         measure.trip_dc(folder, 1.2)
     result = run_cli("trip_dc", folder)
     assert result.returncode == 1
@@ -121,6 +138,74 @@ def test_crossing_direction():
 
 
 # ------------------------------------------------------------------------------
+# Test-mode search
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("source", ["search_known.raw", "search_common.raw"])
+def test_search_known_answer(tmp_path, source):
+    # known: FAULT rises in the middle of code 24. common: FAULT rises at 269.95 us,
+    # inside the step from 23 to 24 through the common bits 16, after the dwell of
+    # 23 has ended low. Both read code 24, whose dwell ends at 280.005 us.
+    figures = measure.test_trip(case_folder(tmp_path, source, "test_trip.raw"), 1.2)
+    assert figures["trip_code"] == 24
+    assert figures["dwell_end_us"] == pytest.approx(280.005, abs=1e-6)
+    assert figures["test_trip_ma"] == pytest.approx(117.5, abs=1e-9)
+    # the load ramp trips at 104 + 0.2 x 75 mA
+    assert figures["load_trip_ma"] == pytest.approx(119.0, abs=1e-6)
+    assert figures["test_minus_load_ma"] == pytest.approx(-1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("source, message", [
+    ("search_reversed.raw", "FAULT already high when the search starts"),
+    ("search_stuck.raw", "CODE not back at 0"),
+])
+def test_search_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "test_trip.raw")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.test_trip(folder, 1.2)
+    result = run_cli("test_trip", folder)
+    assert result.returncode == 1
+    assert "test_minus_load_ma" not in result.stdout
+
+
+def test_search_garbled_raw_fails(tmp_path):
+    text = (CASES / "search_known.raw").read_text()
+    (tmp_path / "test_trip.raw").write_text(text[: 2 * len(text) // 3])
+    with pytest.raises(measure.MeasureError):
+        measure.test_trip(tmp_path, 1.2)
+    result = run_cli("test_trip", tmp_path)
+    assert result.returncode == 1
+    assert "test_minus_load_ma" not in result.stdout
+
+
+def segments_of(codes):
+    """Segments 1 us apart and FAULT that rises at the start of the last one."""
+    segments = [(float(k), float(k + 1), code) for k, code in enumerate(codes)]
+    time = np.arange(len(codes) + 1, dtype=float)
+    fault = np.zeros_like(time)
+    fault[-1] = 1.2
+    return time, fault, segments
+
+
+def test_search_allows_bits_clearing_apart():
+    # 7 to 8 through 0, with the bits of 7 clearing one after another
+    time, fault, segments = segments_of([0, 1, 0, 2, 3, 2, 0, 4, 5, 4, 6, 7, 6, 4, 0, 8])
+    assert measure.search_code(time, fault, segments, 1.2) == (8, 16.0)
+
+
+@pytest.mark.parametrize("codes", [
+    [0, 1, 0, 2, 3, 7, 0, 4],   # a higher code on the way to the common bits
+    [0, 1, 3, 2],               # a carry that skips the common bits
+    [0, 2],                     # a code left out
+    [1, 2],                     # no code 0 at the start
+])
+def test_search_out_of_order_fails(codes):
+    time, fault, segments = segments_of(codes)
+    with pytest.raises(measure.MeasureError):
+        measure.search_code(time, fault, segments, 1.2)
+
+
+# ------------------------------------------------------------------------------
 # Garbled and missing input
 # ------------------------------------------------------------------------------
 
@@ -132,7 +217,7 @@ def test_garbled_raw_fails(tmp_path, damage):
     elif damage == "value":
         text = text.replace("1.116000000000000e-01", "1.116000O00000000e-01")
     elif damage == "header":
-        text = text.replace("No. Points: 6", "No. Points: six")
+        text = re.sub(r"No. Points: \d+", "No. Points: six", text)
     else:
         text = ""
     (tmp_path / "trip_dc.raw").write_text(text)
@@ -194,3 +279,135 @@ def test_gain_margin_at_phase_crossover():
     _, gain_margin, _ = measure.margins(frequency, gain)
     # three equal poles cross -180 deg at sqrt(3) times the pole, where |T| = 100 / 8
     assert gain_margin == pytest.approx(-20 * np.log10(100 / 8), abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Loop testbench
+# ------------------------------------------------------------------------------
+
+def worst_case_points(order):
+    points = {"on": {"pm": 85.0, "gm": 40.0}, "sat_20ma": {"pm": 50.0, "gm": 20.0},
+              "sat_90ma": {"pm": 60.0, "gm": 12.0}}
+    return {name: points[name] for name in order}
+
+
+@pytest.mark.parametrize("order", [("on", "sat_20ma", "sat_90ma"), ("sat_90ma", "sat_20ma", "on")])
+def test_worst_margins_either_order(order):
+    assert measure.worst_margins(worst_case_points(order)) == ("sat_20ma", "sat_90ma")
+
+
+def test_worst_margins_swapped_values():
+    points = worst_case_points(("on", "sat_20ma", "sat_90ma"))
+    points["sat_20ma"], points["sat_90ma"] = {"pm": 60.0, "gm": 12.0}, {"pm": 50.0, "gm": 20.0}
+    assert measure.worst_margins(points) == ("sat_90ma", "sat_20ma")
+
+
+def test_worst_margins_no_points_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_margins({})
+
+
+FREQUENCY = np.logspace(2, 10, 321)
+
+
+def three_pole(frequency, poles):
+    s = 2j * np.pi * frequency
+    gain = 1e4 * np.ones_like(s)
+    for pole in poles:
+        gain = gain / (1 + s / (2 * np.pi * pole))
+    return gain
+
+
+def exact_margins(poles):
+    """Phase and gain margin of 1e4 over three poles, from a dense grid."""
+    frequency = np.logspace(2, 10, 400001)
+    gain = three_pole(frequency, poles)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    unity = np.argmin(np.abs(np.abs(gain) - 1))
+    crossover = np.argmin(np.abs(phase + 180))
+    return 180 + phase[unity], -20 * np.log10(np.abs(gain[crossover]))
+
+
+def operating(point, **changes):
+    if point == "on":
+        values = {"v(vout)": 3.235, "v(gate)": 0.0, "v(lset)": 0.150, "vsat": -1.6, "i(vhold)": 0.0}
+    else:
+        values = {"v(vout)": 2.0, "v(gate)": 2.5, "v(lset)": measure.plateau_load(point),
+                  "vsat": 1.1, "i(vhold)": 1e-6}
+    values.update(changes)
+    return values
+
+
+def loop_folder(folder, poles, changes=None):
+    for point in measure.LOOP_POINTS:
+        extra = (changes or {}).get(point, {})
+        make_cases.write_loop(folder, point, three_pole(FREQUENCY, poles[point]), FREQUENCY,
+                              operating(point, **extra))
+    return folder
+
+
+# The phase margin is worst at one saturated point and the gain margin at
+# another, in both orders.
+LOOP_CASES = {
+    "phase_at_20ma": {"on": (100, 1e8, 1e9), "sat_20ma": (100, 1.2e6, 2e8),
+                      "sat_30ma": (100, 3e6, 2e8), "sat_90ma": (100, 3e6, 1.5e7),
+                      "sat_100ma": (100, 3e6, 2e8)},
+    "phase_at_90ma": {"on": (100, 1e8, 1e9), "sat_20ma": (100, 3e6, 1.5e7),
+                      "sat_30ma": (100, 3e6, 2e8), "sat_90ma": (100, 1.2e6, 2e8),
+                      "sat_100ma": (100, 3e6, 2e8)},
+}
+
+
+@pytest.mark.parametrize("case, phase_point, gain_point", [
+    ("phase_at_20ma", "sat_20ma", "sat_90ma"),
+    ("phase_at_90ma", "sat_90ma", "sat_20ma"),
+])
+def test_sense_loop_known_answer(tmp_path, case, phase_point, gain_point):
+    poles = LOOP_CASES[case]
+    figures = measure.sense_loop(loop_folder(tmp_path, poles))
+    expected = {point: exact_margins(poles[point]) for point in measure.LOOP_POINTS}
+    assert figures["phase_margin_deg"] == pytest.approx(expected[phase_point][0], abs=0.2)
+    assert figures["gain_margin_db"] == pytest.approx(expected[gain_point][1], abs=0.1)
+    for point in measure.LOOP_POINTS:
+        assert figures[f"pm_{point}_deg"] == pytest.approx(expected[point][0], abs=0.2)
+        assert figures[f"gm_{point}_db"] == pytest.approx(expected[point][1], abs=0.1)
+    assert figures["phase_margin_deg"] < min(expected[point][0] for point in expected
+                                             if point != phase_point)
+    assert figures["gain_margin_db"] < min(expected[point][1] for point in expected
+                                           if point != gain_point)
+
+
+@pytest.mark.parametrize("point, change, message", [
+    ("on", {"vsat": 0.2}, "not in triode"),
+    ("on", {"v(gate)": 1.5}, "not at VSS"),
+    ("sat_20ma", {"vsat": -0.3}, "not saturated"),
+    ("sat_30ma", {"v(vout)": 2.08}, "plateau"),
+    ("sat_90ma", {"i(vhold)": 2e-3}, "does not pass the load"),
+    ("sat_100ma", {"v(lset)": 0.090}, "not 100 mA"),
+])
+def test_sense_loop_operating_check_fails(tmp_path, point, change, message):
+    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"], {point: change})
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.sense_loop(folder)
+    result = run_cli("sense_loop", folder)
+    assert result.returncode == 1
+    assert "phase_margin_deg" not in result.stdout
+
+
+def test_sense_loop_missing_point_fails(tmp_path):
+    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"])
+    (folder / "loop_sat_90ma_current.raw").unlink()
+    result = run_cli("sense_loop", folder)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
+
+
+def test_sense_loop_garbled_raw_fails(tmp_path):
+    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"])
+    path = folder / "loop_sat_30ma_voltage.raw"
+    lines = path.read_text().splitlines()
+    index = lines.index("Values:") + 2
+    lines[index] = lines[index].split(",")[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.sense_loop(folder)

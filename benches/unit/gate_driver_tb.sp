@@ -74,9 +74,9 @@ let trip_us = (t_gate_off - t_trip) * 1e6
 let reset_after_powerup = (faultn_powerup gt half) and (gate_powerup gt gate_off)
 let set_after_trip_falls = (faultn_held lt half) and (gate_held gt gate_off)
 let reset_after_enh_cycle = faultn_cleared gt half
-let idle_ua = -idrv_idle * 1e6
-let on_ua = -idrv_on * 1e6
-let fault_ua = -idrv_fault * 1e6
+let idle_ua = idrv_idle * 1e6
+let on_ua = idrv_on * 1e6
+let fault_ua = idrv_fault * 1e6
 echo "turn_on_peak_ma = $&turn_on_ma"
 echo "vout_95pct_us = $&vout95_us"
 echo "gate_at_149us_v = $&gate_on"

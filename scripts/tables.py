@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tables.py  results table of the README from a sign-off run
+# ==============================================================================
+"""Write the results table of README.md from one run's spec/values.csv.
+
+Usage: tables.py VALUES_CSV --config signoff/shemon.toml --commit SHA
+                 --command "signoff run signoff/shemon.toml" [--table TABLE_MD]
+                 [--readme README.md]
+
+Each row of the configuration gets its limit, its worst figure over every
+corner and sample of the run (or mean and 3 sigma for a statistic row), where
+that figure came from, and the netlist it was simulated on. signoff labels a
+run "schematic" unless every block is drawn, so the cells that the
+configuration gives a layout are named as extracted beside that label. The status is the
+sign-off's own words from the run's table.md. The table replaces the text
+between the two marker lines of the README.
+"""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+import tomllib
+
+BEGIN = "<!-- results: written by scripts/tables.py, do not edit -->"
+END = "<!-- end of results -->"
+
+
+class TableError(Exception):
+    """The run's files cannot give a trustworthy table."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_rows(config):
+    """[[spec]] rows of a configuration and of the files it includes, in order."""
+    config = pathlib.Path(config)
+    root = config.parent.parent
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    if include:
+        rows += read_rows_file(root / include)
+    rows += data.get("spec", [])
+    if not rows:
+        raise TableError(f"{config}: no [[spec]] rows")
+    return rows
+
+
+def read_rows_file(path):
+    if not path.exists():
+        raise TableError(f"{path}: missing")
+    return tomllib.loads(path.read_text()).get("spec", [])
+
+
+def read_drawn(config):
+    """Cells that the configuration simulates from their extracted layout."""
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def read_values(path):
+    """{row: [(where, value, unit, netlist)]} from a values.csv."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: missing")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected header {header}")
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise TableError(f"{path}:{number}: {len(fields)} fields where 5 were expected")
+            row, where, text, unit, netlist = fields
+            try:
+                value = float(text)
+            except ValueError:
+                raise TableError(f"{path}:{number}: unreadable value '{text}'") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: non-finite value")
+            values.setdefault(row, []).append((where, value, unit, netlist))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def read_status(path):
+    """{about text: status} from a run's table.md."""
+    status = {}
+    if path is None:
+        return status
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: missing")
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8 and cells[0] not in ("Row", "---"):
+            status[cells[0]] = cells[-1]
+    return status
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def worst(spec, entries):
+    """The entry farthest towards or past the row's limits."""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        centre, half = (low + high) / 2, (high - low) / 2
+        return max(entries, key=lambda entry: abs(entry[1] - centre) / half)
+    if high is not None:
+        return max(entries, key=lambda entry: entry[1])
+    if low is not None:
+        return min(entries, key=lambda entry: entry[1])
+    raise TableError(f"row {spec['name']} has no limit")
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}".strip()
+    if high is not None:
+        return f"at most {high:g} {unit}".strip()
+    return f"at least {low:g} {unit}".strip()
+
+
+def figure_text(spec, entries):
+    unit = spec.get("unit", "")
+    netlists = sorted({entry[3] for entry in entries})
+    if spec.get("statistic"):
+        numbers = [entry[1] for entry in entries]
+        mean = sum(numbers) / len(numbers)
+        sigma = math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1)) if len(numbers) > 1 else 0.0
+        text = f"mean {mean:.3g}, 3 sigma {3 * sigma:.3g} {unit} ({len(numbers)} samples)"
+        return text.strip(), "every sample", netlists
+    where, value, _, _ = worst(spec, entries)
+    corners = len(entries)
+    return f"{value:.4g} {unit}".strip(), f"{where} (worst of {corners})", netlists
+
+
+def netlist_text(netlists, drawn):
+    text = ", ".join(netlists)
+    if drawn:
+        text += f" ({', '.join(drawn)} extracted)"
+    return text
+
+
+def table(rows, values, status, drawn=()):
+    lines = ["| Row | Limit | Figure | Where | Netlist | Status |", "|---|---|---|---|---|---|"]
+    for spec in rows:
+        name = spec["name"]
+        entries = values.get(name)
+        state = status.get(spec.get("about", ""), "")
+        if not entries:
+            lines.append(f"| {name} | {limit_text(spec)} | no figure | | | {state or 'not measured'} |")
+            continue
+        figure, where, netlists = figure_text(spec, entries)
+        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | "
+                     f"{netlist_text(netlists, drawn)} | {state} |")
+    return lines
+
+
+def replace_block(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError("the README does not hold the two marker lines once each, in order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values")
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--table")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    try:
+        rows = read_rows(args.config)
+        values = read_values(args.values)
+        status = read_status(args.table)
+        block = [f"Run: `{args.command}` on commit {args.commit}.", ""]
+        block += table(rows, values, status, read_drawn(args.config))
+        readme = pathlib.Path(args.readme)
+        readme.write_text(replace_block(readme.read_text(), block))
+    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

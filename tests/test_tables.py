@@ -1,0 +1,110 @@
+# ==============================================================================
+# test_tables.py  results table written from a run's values
+# ==============================================================================
+
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import tables  # noqa: E402
+
+GAIN = {"name": "sense_gain_error", "min": -3, "max": 3, "unit": "%"}
+MARGIN = {"name": "loop_phase_margin", "min": 45, "unit": "deg"}
+CURRENT = {"name": "quiescent", "max": 180, "unit": "uA"}
+
+
+def values():
+    return tables.read_values(CASES / "values_small.csv")
+
+
+# ------------------------------------------------------------------------------
+# Worst figure
+# ------------------------------------------------------------------------------
+
+def test_two_sided_worst_is_nearest_a_limit():
+    assert tables.worst(GAIN, values()["sense_gain_error"])[:2] == ("ff_cold", -2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    entries = [("a", 40.0, "deg", "schematic"), ("b", 60.0, "deg", "schematic")][::order]
+    assert tables.worst(MARGIN, entries)[0] == "a"
+    assert tables.worst(CURRENT, entries)[0] == "b"
+    two_sided = [("a", 2.9, "%", "s"), ("b", -1.0, "%", "s")][::order]
+    assert tables.worst(GAIN, two_sided)[0] == "a"
+
+
+def test_statistic_row_gives_mean_and_three_sigma():
+    spec = {"name": "sense_offset", "min": -5, "max": 5, "unit": "mA", "statistic": "3sigma"}
+    figure, where, _ = tables.figure_text(spec, values()["sense_offset"])
+    # samples 1, -1, 3: mean 1, sample sigma 2
+    assert figure == "mean 1, 3 sigma 6 mA (3 samples)"
+    assert where == "every sample"
+
+
+def test_table_names_netlists_and_missing_rows():
+    lines = tables.table([GAIN, {"name": "absent", "max": 1}], values(), {})
+    assert "extracted, schematic" in lines[2]
+    assert "no figure" in lines[3]
+
+
+def test_drawn_cells_named_beside_the_label():
+    lines = tables.table([GAIN], values(), {}, ["sense_core"])
+    assert "extracted, schematic (sense_core extracted)" in lines[2]
+
+
+def test_drawn_cells_read_from_configuration(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "x.gds"\n'
+                      '[[cell]]\nname = "ota"\nlayout = ""\n')
+    assert tables.read_drawn(config) == ["core"]
+
+
+# ------------------------------------------------------------------------------
+# Damaged input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\n", "unexpected header"),
+    ("row,where,value,unit,netlist\nx,tt,1.0O,%,schematic\n", "unreadable value"),
+    ("row,where,value,unit,netlist\nx,tt,1.0,%\n", "4 fields"),
+    ("row,where,value,unit,netlist\n", "no values"),
+    ("row,where,value,unit,netlist\nx,tt,nan,%,schematic\n", "non-finite"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(tables.TableError, match="missing"):
+        tables.read_values(tmp_path / "values.csv")
+
+
+def test_readme_block_replaced_once(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{tables.BEGIN}\nstale table\n{tables.END}\ntail\n")
+    shutil.copy(CASES / "values_small.csv", tmp_path / "values.csv")
+    code = tables.main([str(tmp_path / "values.csv"), "--config", str(ROOT / "signoff" / "shemon.toml"),
+                        "--commit", "abc1234", "--command", "signoff run signoff/shemon.toml",
+                        "--readme", str(readme)])
+    text = readme.read_text()
+    assert code == 0
+    assert "stale table" not in text and text.startswith("head\n") and text.endswith("tail\n")
+    assert "| sense_gain_error | -3 to 3 % | -2.5 % | ff_cold (worst of 3) |" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    code = tables.main([str(CASES / "values_small.csv"), "--config", str(ROOT / "signoff" / "shemon.toml"),
+                        "--commit", "abc1234", "--command", "x", "--readme", str(readme)])
+    assert code == 1

@@ -49,45 +49,45 @@ the top of the supply, 9 % over the 3.3 V rating of the hv oxide.
 
 ## 3 Results
 
-The figures below come from the schematic (junction areas and estimated wire
-loads, no layout) in ngspice 45. Each names the testbench run that made it:
-`signoff sim signoff/shemon.toml BENCH --corner C --samples 0` on the state of
-this repository. The full sign-off run covers every corner and the mismatch
-samples and is the reference.
+The table below is written by scripts/tables.py from the values table
+(spec/values.csv) of one sign-off run, which it names. Each figure is the
+worst over every corner and sample of its row, or the mean and 3 sigma for
+the offset. The netlist column tells whether the run simulated the
+schematic alone or the extracted sense core inside the schematic of the
+other blocks. Every bench simulates the extracted core, since the sense core
+is the only block drawn. Rows that are not met yet, and parts not built yet,
+are listed with their reasons in signoff/pending, which CI prints.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| sense nonlinearity, 10 to 150 mA | at most 0.75 % | 0.0019 % | sense_dc, tt |
-| sense gain error at 100 mA | within 3 % | 0.004 % | sense_dc, tt |
-| trip point | 108 to 132 mA | 120.45 mA | trip_dc, tt and ff_cold |
-| trip response | at most 5 us | 0.28 us | trip_step, tt |
-| test-mode trip minus load trip | within 10 mA | 2.04 mA (code 25) | test_trip, tt |
-| quiescent current | at most 180 uA | 46.0 uA | quiescent, tt |
-| on-resistance | at most 1.0 ohm | 0.90 ohm | switch_ron, ss_hot |
-| off-state leakage | at most 1 uA | 0.012 uA | leakage, ss_hot |
-| loop phase margin, 10 and 150 mA | at least 45 deg | 82.5 and 65.7 deg | sense_loop, tt |
-| loop gain margin, 10 and 150 mA | at least 10 dB | 36.3 and 25.3 dB | sense_loop, tt |
-| whole channel, failed checks | 0 | 0 | channel, tt |
+<!-- results: written by scripts/tables.py, do not edit -->
+<!-- end of results -->
 
-The peak turn-on current into 100 nF is 20.5 mA (channel, tt). Rows that are
-not met yet, and parts that are not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
-
-![sense sweep](plots/sense_dc.png)
+![sense staircase](plots/sense_dc.png)
 ![trip transient](plots/trip_step.png)
+![sense core layout](plots/sense_core_layout.png)
+
+The sense core (replica among its neighbouring main units in common
+centroid, the cascode, and the OTA with its input pair in common centroid) is
+drawn by layout/sense_core.py from the kit's PCells. signoff/sense_core.toml
+runs DRC, LVS and capacitance extraction on it, with the sense gain at 100 mA
+of the extracted core inside the schematic switch array as its row.
 
 ## 4 Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3
-with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
-of this workplace. On a fresh machine these two commands do all the set-up:
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, KLayout's
+Python ($PYTHON_EXE) for the kit's PCells, Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk, and `signoff`, the sign-off command of this
+workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+On a fresh machine these two commands do all the set-up:
 
-    make main     # whole channel at typical, load sweep and trip plots in plots/
-    make test     # measurement tests
+    make main     # sense core layout, whole channel at typical, plots in plots/
+    make test     # measurement and netlist tests
 
 `make signoff` runs `signoff run signoff/shemon.toml`, every row at every
-corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-`make gmid` writes the gm/ID tables used for sizing, and `make review` runs the
-review cases that are not in CI. `.ci/run` installs the Python packages in a
-virtual environment, runs the tests and then the sign-off of every
-configuration in signoff/.
+corner and sample. `make layout` draws the sense core into
+build/layout/sense_core.gds, `make gmid` writes the gm/ID tables used for
+sizing, and `make review` runs the review cases that are not in CI.
+`.ci/run` installs the Python packages in a virtual environment, runs the
+tests, draws the core and then runs the sign-off of every configuration in
+signoff/.
+
+<!-- times -->

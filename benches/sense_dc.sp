@@ -44,7 +44,7 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 .control
 set filetype=ascii
 save time v(lset) i(vadc) v(xdut.xchannel.gate)
-tran 0.5u 208.5u
+tran 0.1u 208.5u
 write sense_dc.raw v(lset) i(vadc) v(xdut.xchannel.gate)
 .endc
 .end

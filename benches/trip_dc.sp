@@ -29,7 +29,7 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 set filetype=ascii
 save time v(lset) v(fault) v(xdut.xchannel.gate)
 stop when v(fault) > 0.7 when time > 90u
-tran 0.5u 260u
+tran 0.1u 260u
 write trip_dc.raw v(lset) v(fault) v(xdut.xchannel.gate)
 .endc
 .end

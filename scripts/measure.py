@@ -712,6 +712,7 @@ def short_cases(folder, dvdd):
     hard.results["short_on_peak_ma"] = 1e3 * float(np.max(window(hard.time, supply, t["short"], t["end"])))
     try:
         edge = fault_edge(hard.data, dvdd, after=t["short"])
+        hard.results["short_on_fault_us"] = (edge - t["short"]) / US
         hard.check("trips", True)
         hard.check("switch_off_after_trip", hard.gate_off(edge + 5 * US, t["end"]))
     except MeasureError:
@@ -725,6 +726,12 @@ def dvdd_loss_case(folder, dvdd):
     lost = Scenario(folder, "dvdd_loss", dvdd)
     t = {key: value * US for key, value in DVDD_LOSS.items()}
     lost.check("on_before_loss", lost.gate_on(t["lost"]) and lost.output_up(t["lost"]))
+    overdrive = lost.v("v(xdut.xchannel.gate)") - lost.v("v(vin)")
+    try:
+        off = crossing(lost.time, overdrive, -0.3, rising=True, after=t["lost"])
+        lost.results["dvdd_loss_off_us"] = (off - t["lost"]) / US
+    except MeasureError:
+        pass
     lost.check("off_within_10us", lost.gate_off(t["lost"] + 10 * US, t["en_back"]))
     lost.check("fault_low", lost.fault_low(t["en_on"], t["end"]))
     lost.check("off_until_en", lost.gate_off(t["back"] + 2 * US, t["en_back"]))
@@ -739,7 +746,7 @@ def channel(folder, dvdd):
     figures.update(short_cases(folder, dvdd))
     figures.update(dvdd_loss_case(folder, dvdd))
     failed = sum(value for key, value in figures.items()
-                 if not key.endswith(("_ua", "_ma", "_v")))
+                 if not key.endswith(("_ua", "_ma", "_v", "_us")))
     figures["failed_checks"] = failed
     return figures
 

@@ -94,5 +94,8 @@ xcw_enh    ENH    VSS cparasitic c=30f
 xcw_faultn FAULTN VSS cparasitic c=30f
 xcw_on     ON     VSS cparasitic c=20f
 xcw_hold   HOLD   VSS cparasitic c=20f
+xcw_low    gatelow VSS cparasitic c=5f
+xcw_holdb  holdb  VSS cparasitic c=5f
+xcw_holdn  holdn  VSS cparasitic c=5f
 
 .ends gate_driver

@@ -44,7 +44,11 @@ mA) and, divided by 10, to a current comparator that sets the fault latch. A
 | ITRIP | input | 12 uA drawn out of the IP sets the trip at 120 mA |
 
 EN must stay low until VIN has reached 3.0 V. The load during turn-on must
-stay at or below 70 mA. With the gate at VSS the switch's |Vgs| reaches 3.6 V at
+stay at or below 70 mA. If DVDD is lost while VIN is present, a VIN-domain
+detector forces EN, TEST and CODE low inside the IP, so the switch turns off
+and stays off until EN rises again after DVDD has returned. Once the soft
+start has ended, GATE is held to VSS by a clamp that also keeps it from being
+pulled below VSS by a short on VOUT. With the gate at VSS the switch's |Vgs| reaches 3.6 V at
 the top of the supply, 9 % over the 3.3 V rating of the hv oxide.
 
 ## 3 Results

@@ -8,7 +8,7 @@ CONFIG  := signoff/shemon.toml
 SIM     := signoff sim $(CONFIG)
 RESULTS := build/signoff/shemon.sim
 
-.PHONY: all main test gmid layout layout-plot signoff review review-d1 review-d10 clean
+.PHONY: all main test gmid layout layout-plot signoff results review review-d1 review-d10 clean
 
 all: test main
 
@@ -47,6 +47,13 @@ layout-plot: layout
 
 signoff:
 	signoff run $(CONFIG)
+
+# README tables from the last sign-off run (CI_SECONDS=N adds the times table)
+RUN := build/signoff/shemon/spec
+results: $(PYTHON)
+	$(PYTHON) scripts/tables.py $(RUN)/values.csv --config $(CONFIG) \
+	    --commit $$(git rev-parse --short HEAD) --command "signoff run $(CONFIG)" \
+	    --table $(RUN)/table.md $(if $(CI_SECONDS),--ci-seconds $(CI_SECONDS))
 
 # ------------------------------------------------------------------------------
 # Review runs, outside CI

@@ -110,14 +110,22 @@ the sensitivity.
 2.8 Transients that stop with 'timestep too small'
 --------------------------------------------------
 
-With method=gear and reltol=1e-4, about a third of the transient runs
-stopped with 'timestep too small' at node vin, at the comparator's Schmitt
-snap on the trip edge or where the OTA wakes up during the soft start. Only
-the step history decided which runs stopped. A current tolerance of 0.1 nA
-(abstol) and first-order Gear (maxord=1) let every run of sense_dc, trip_dc
-and trip_step finish at all five corners, with trip points within 0.05 mA of
-the second-order runs that did finish. 0.1 nA is below every figure's
-resolution, the smallest being the off-leakage in nA.
+With method=gear and reltol=1e-4, a quarter to a third of the transient runs
+stopped with 'timestep too small' at node vin. They stopped at three kinds
+of event: the OTA waking as VOUT passes about 1.4 V in the soft start, the
+gate-hold latch setting at the end of the soft start, and the trip edge
+while the switch turns off with 100 to 240 mA flowing. In each case the step
+had grown to the bench's maximum, a fast transition on a node of a few fF
+was stepped over, and the step cuts that followed ran down to 1e-19 s. The
+same deck stopped at the same instant with KLU, reltol=1e-5, chgtol=1e-15,
+rshunt=1e9 and 50 transient iterations; chgtol=1e-16 let two of three
+such decks run through at twice the run time. What is used now is
+first-order Gear (maxord=1) with a current tolerance of 0.1 nA, wire loads
+of 5 fF on the gate-hold latch's nets, and a maximum step of 0.1 us in
+sense_dc, trip_dc and trip_step and of 50 ns in channel and test_trip. With
+these, sense_dc and trip_dc ran through at all five corners. The trip edge
+at ff_cold and ff_hot with 240 mA flowing still stops in trip_step. The runs
+that still stop in the sign-off run are listed in signoff/pending.
 
 2.9 Loop stability in the soft start
 ------------------------------------
@@ -170,3 +178,14 @@ over the trip is now a bench of its own (comparator_delay), which the
 project's row test_dwell_rule holds to a third of the 4 us dwell at every
 corner. test_trip takes k as the first code whose dwell ends with FAULT
 high.
+
+3 Records outside the sign-off run
+==================================
+
+3.1 Strap sensitivity (review-d1)
+---------------------------------
+
+`make review-d1` doubles every strap segment in a copy of the project and
+runs sense_dc at tt and ff_cold on the schematic blocks with the extracted
+sense core. On commit d61decd it gave a gain error at 100 mA of 0.110 % at
+tt and 0.126 % at ff_cold, against the 3 % limit.

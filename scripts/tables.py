@@ -26,6 +26,8 @@ import tomllib
 
 BEGIN = "<!-- results: written by scripts/tables.py, do not edit -->"
 END = "<!-- end of results -->"
+TIMES_BEGIN = "<!-- times: written by scripts/tables.py, do not edit -->"
+TIMES_END = "<!-- end of times -->"
 
 
 class TableError(Exception):
@@ -168,12 +170,52 @@ def table(rows, values, status, drawn=()):
     return lines
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+def replace_block(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise TableError("the README does not hold the two marker lines once each, in order")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(block) + "\n" + end + tail
+
+
+# ------------------------------------------------------------------------------
+# Run times
+# ------------------------------------------------------------------------------
+
+def bench_seconds(spec_folder, corner="tt"):
+    """{bench: seconds} of each bench's run at the corner, from its files' times.
+
+    A run's deck is written when it starts and its post.log when it ends, so
+    the difference is the run's time under the load of the whole sign-off.
+    """
+    spec_folder = pathlib.Path(spec_folder)
+    runs = []
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        found = sorted(path for path in bench.glob(f"{corner}*")
+                       if path.name == corner or (path.name.startswith(corner + "_")
+                                                  and "_sample_" not in path.name))
+        runs += found[:1]
+    if not runs:
+        raise TableError(f"{spec_folder}: no runs at {corner}")
+    seconds = {}
+    for run in runs:
+        deck, post = run / "run.sp", run / "post.log"
+        if not deck.exists():
+            raise TableError(f"{deck}: missing")
+        end = post if post.exists() else run / "run.log"
+        if not end.exists():
+            raise TableError(f"{run}: neither post.log nor run.log")
+        seconds[run.parent.name] = end.stat().st_mtime - deck.stat().st_mtime
+    return seconds
+
+
+def times_block(seconds, ci_seconds):
+    lines = [f"The whole of .ci/run took {ci_seconds / 60:.0f} minutes on 8 cores. One run of "
+             "each bench at tt took, under the load of that run:", "",
+             "| Bench | Minutes at tt |", "|---|---|"]
+    for bench, value in sorted(seconds.items()):
+        lines.append(f"| {bench} | {value / 60:.1f} |")
+    return lines
 
 
 def main(argv=None):
@@ -184,6 +226,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True)
     parser.add_argument("--table")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--ci-seconds", type=float, help="time of .ci/run, for the times table")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.config)
@@ -192,8 +235,12 @@ def main(argv=None):
         block = [f"Run: `{args.command}` on commit {args.commit}.", ""]
         block += table(rows, values, status, read_drawn(args.config))
         readme = pathlib.Path(args.readme)
-        readme.write_text(replace_block(readme.read_text(), block))
-    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        text = replace_block(readme.read_text(), block)
+        if args.ci_seconds is not None:
+            seconds = bench_seconds(pathlib.Path(args.values).parent)
+            text = replace_block(text, times_block(seconds, args.ci_seconds), TIMES_BEGIN, TIMES_END)
+        readme.write_text(text)
+    except (TableError, tomllib.TOMLDecodeError, KeyError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,7 @@
 # test_tables.py  results table written from a run's values
 # ==============================================================================
 
+import os
 import pathlib
 import shutil
 import sys
@@ -108,3 +109,42 @@ def test_readme_without_markers_fails(tmp_path):
     code = tables.main([str(CASES / "values_small.csv"), "--config", str(ROOT / "signoff" / "shemon.toml"),
                         "--commit", "abc1234", "--command", "x", "--readme", str(readme)])
     assert code == 1
+
+
+# ------------------------------------------------------------------------------
+# Run times
+# ------------------------------------------------------------------------------
+
+def run_folder(root, bench, corner, start, end, post=True):
+    folder = root / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
+    os.utime(folder / "run.sp", (start, start))
+    last = folder / ("post.log" if post else "run.log")
+    last.write_text("x = 1\n")
+    os.utime(last, (end, end))
+
+
+def test_bench_seconds_known_answer(tmp_path):
+    run_folder(tmp_path, "sense_dc", "tt", 1000.0, 1090.0)
+    run_folder(tmp_path, "channel", "tt", 1000.0, 1600.0, post=False)
+    run_folder(tmp_path, "channel", "ff_cold", 1000.0, 9000.0)
+    run_folder(tmp_path, "sense_dc", "tt_sample_1", 1000.0, 9000.0)
+    run_folder(tmp_path, "sense_loop", "tt_iload_10m", 1000.0, 1030.0)
+    seconds = tables.bench_seconds(tmp_path)
+    assert seconds == {"channel": pytest.approx(600.0), "sense_dc": pytest.approx(90.0),
+                       "sense_loop": pytest.approx(30.0)}
+    lines = tables.times_block(seconds, 1800.0)
+    assert "30 minutes" in lines[0]
+    assert "| channel | 10.0 |" in lines
+
+
+def test_bench_seconds_missing_deck_fails(tmp_path):
+    (tmp_path / "sense_dc" / "tt").mkdir(parents=True)
+    with pytest.raises(tables.TableError, match="missing"):
+        tables.bench_seconds(tmp_path)
+
+
+def test_bench_seconds_without_runs_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no runs at tt"):
+        tables.bench_seconds(tmp_path)

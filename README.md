@@ -94,4 +94,5 @@ sizing, and `make review` runs the review cases that are not in CI.
 tests, draws the core and then runs the sign-off of every configuration in
 signoff/.
 
-<!-- times -->
+<!-- times: written by scripts/tables.py, do not edit -->
+<!-- end of times -->

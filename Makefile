@@ -48,12 +48,12 @@ layout-plot: layout
 signoff:
 	signoff run $(CONFIG)
 
-# README tables from the last sign-off run (CI_SECONDS=N adds the times table)
+# README tables from the last sign-off run (RUN_SECONDS=N adds the times table)
 RUN := build/signoff/shemon/spec
 results: $(PYTHON)
 	$(PYTHON) scripts/tables.py $(RUN)/values.csv --config $(CONFIG) \
 	    --commit $$(git rev-parse --short HEAD) --command "signoff run $(CONFIG)" \
-	    --table $(RUN)/table.md $(if $(CI_SECONDS),--ci-seconds $(CI_SECONDS))
+	    --table $(RUN)/table.md $(if $(RUN_SECONDS),--ci-seconds $(RUN_SECONDS))
 
 # ------------------------------------------------------------------------------
 # Review runs, outside CI

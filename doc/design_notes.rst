@@ -122,10 +122,19 @@ rshunt=1e9 and 50 transient iterations; chgtol=1e-16 let two of three
 such decks run through at twice the run time. What is used now is
 first-order Gear (maxord=1) with a current tolerance of 0.1 nA, wire loads
 of 5 fF on the gate-hold latch's nets, and a maximum step of 0.1 us in
-sense_dc, trip_dc and trip_step and of 50 ns in channel and test_trip. With
-these, sense_dc and trip_dc ran through at all five corners. The trip edge
-at ff_cold and ff_hot with 240 mA flowing still stops in trip_step. The runs
-that still stop in the sign-off run are listed in signoff/pending.
+sense_dc, trip_dc and trip_step and of 50 ns in channel and test_trip. In the
+sign-off run of commit d61decd, every sense_dc run (5 corners and 100
+samples) ran through, and 145 of 150 trip_dc runs. The trip edge still
+stopped 5 trip_dc samples, trip_step and test_trip at ff_cold and ff_hot,
+and channel at ff_cold and ff_hot. Those rows stand in signoff/pending.
+
+Three attempts are recorded for them: the solver settings above, the
+alternative settings above on the stopping decks, and the wire loads with
+the shorter steps. A fourth, tried afterwards on one deck only, points at the
+cause: trip_step at ff_hot ran through once the gate driver's inner nets
+(offreq, the NAND and latch stack nodes and the hold NOR nodes) had 5 fF
+wire loads each, and did not with 5 fF on the comparator's inner nets alone.
+That change is the next step, followed by a whole sign-off run.
 
 2.9 Loop stability in the soft start
 ------------------------------------
@@ -189,3 +198,11 @@ high.
 runs sense_dc at tt and ff_cold on the schematic blocks with the extracted
 sense core. On commit d61decd it gave a gain error at 100 mA of 0.110 % at
 tt and 0.126 % at ff_cold, against the 3 % limit.
+
+3.2 Replica ratio spread
+------------------------
+
+`python3 scripts/ratio_sigma.py build/signoff/shemon/spec` on the sign-off
+run of commit d61decd reads the sense slope of each of the 100 mismatch
+samples of sense_dc. The replica-to-main ratio has a sigma of 0.30 % about
+a mean slope of 1.0008 uA per mA (schematic blocks, extracted sense core).

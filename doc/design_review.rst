@@ -18,11 +18,11 @@ D1     Bus resistance outside the replica's       sense_gain_error; make review-
        on the SRC and DRN straps.
 D2     ITRIP into a PMOS diode. The bench draws   trip_point, 30 samples at every corner    See the results table.
        12 uA out of it, one mirror stage.
-D3     Turn-on trips the latch. Soft start by a   channel (inrush figure, 70 mA turn-on)    Met in channel at every corner.
+D3     Turn-on trips the latch. Soft start by a   channel (inrush figure, 70 mA turn-on)    Met where channel runs through (results table).
        2.5 uA gate sink and 10 pF Miller cap.
 D4     Latch state undefined at the start.        every bench; GATE checks in measure.py,   Replaced by D14. No bench holds the latch with .ic or
        Real EN edges and GATE checked.            tests/test_measure.py                     .nodeset any more.
-D5     Power-up with DVDD absent. Keeper on       channel cases vin_first and dvdd_first    Met in channel at every corner.
+D5     Power-up with DVDD absent. Keeper on       channel cases vin_first and dvdd_first    Met where channel runs through (results table).
        each level_up output, latch skewed to
        reset, FAULT flag that needs VIN.
 D6     One-sided test-mode quantisation.          test_trip_match                           See the results table.
@@ -50,16 +50,16 @@ plan's.
 =====  =========================================  ========================================  ===========================================================
 Item   Failing case and fix                       Shown by                                  Status
 =====  =========================================  ========================================  ===========================================================
-D13    Transients stop at the trip edge with      every row measured at every corner and    Solver settings and bench steps in the design notes,
-       'timestep too small'.                      sample                                    section 2.8. See the results table for any run still open.
+D13    Transients stop at the trip edge with      every row measured at every corner and    Open. Most runs now finish (design notes, section 2.8);
+       'timestep too small'.                      sample                                    the trip edge at ff still stops, listed in signoff/pending.
 D14    A bench's start depends on the operating   every bench at ss_cold and over the       Met. Every bench ramps VIN with EN low, raises EN with at
        point. Benches start from EN low and a     samples                                   most 70 mA of load, and then moves to what it measures.
        real EN edge.
 D15    A hard short on VOUT while on pulls GATE   channel case short_on                     Gate hold NMOS after the soft start (design notes 2.10).
-       below VSS through the Miller capacitor.
+       below VSS through the Miller capacitor.                                              Met at tt, ss_hot and ss_cold; ff stops (D13).
 D16    Losing DVDD leaves the switch on.          channel case dvdd_loss                    DVDD detector forces every level_up output low (design
-                                                                                            notes 2.11).
-D17    Loop stability in the soft start not       loop_phase_margin, loop_gain_margin       Compensation raised to 7.9 pF (design notes 2.9).
+                                                                                            notes 2.11). Met at tt, ss_hot and ss_cold.
+D17    Loop stability in the soft start not       loop_phase_margin, loop_gain_margin       Met. Compensation raised to 7.9 pF (design notes 2.9).
        shown. sense_loop also opens the loop      (points on, sat_20ma, sat_30ma,
        with the switch saturated.                 sat_90ma, sat_100ma)
 D18    test_trip's timing reads the bench. Dwell  test_dwell_rule (comparator_delay);       4 us dwell, at least three comparator delays (design
@@ -74,7 +74,8 @@ D21    README figures not from the landed state.  scripts/tables.py, tests/test_
 
 The lesser remarks were mended as follows. The DAC steering switches are four
 times wider, so every bit's cascode stays saturated at ss_cold and 3.0 V.
-level_down has its 20 fF wire load on FAULT again. Comments were brought in
+level_down has its 20 fF wire load on FAULT again. The comments on the OTA's
+fold sources and output cascode and on the level_up loads were brought in
 line with the bias they describe.
 
 3 Second review of the plan

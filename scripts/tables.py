@@ -93,17 +93,17 @@ def read_values(path):
 
 
 def read_status(path):
-    """{about text: status} from a run's table.md."""
-    status = {}
+    """Status of each row of a run's table.md, in the order of the rows."""
     if path is None:
-        return status
+        return []
     path = pathlib.Path(path)
     if not path.exists():
         raise TableError(f"{path}: missing")
+    status = []
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) >= 8 and cells[0] not in ("Row", "---"):
-            status[cells[0]] = cells[-1]
+            status.append(cells[-1])
     return status
 
 
@@ -138,11 +138,10 @@ def figure_text(spec, entries):
     unit = spec.get("unit", "")
     netlists = sorted({entry[3] for entry in entries})
     if spec.get("statistic"):
+        # the run gives the statistic's bounds (mean less and plus 3 sigma)
         numbers = [entry[1] for entry in entries]
-        mean = sum(numbers) / len(numbers)
-        sigma = math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1)) if len(numbers) > 1 else 0.0
-        text = f"mean {mean:.3g}, 3 sigma {3 * sigma:.3g} {unit} ({len(numbers)} samples)"
-        return text.strip(), "every sample", netlists
+        text = f"{min(numbers):.4g} to {max(numbers):.4g} {unit}"
+        return text.strip(), entries[0][0], netlists
     where, value, _, _ = worst(spec, entries)
     corners = len(entries)
     return f"{value:.4g} {unit}".strip(), f"{where} (worst of {corners})", netlists
@@ -156,11 +155,13 @@ def netlist_text(netlists, drawn):
 
 
 def table(rows, values, status, drawn=()):
+    if status and len(status) != len(rows):
+        raise TableError(f"the run's table has {len(status)} rows and the configuration {len(rows)}")
     lines = ["| Row | Limit | Figure | Where | Netlist | Status |", "|---|---|---|---|---|---|"]
-    for spec in rows:
+    for index, spec in enumerate(rows):
         name = spec["name"]
         entries = values.get(name)
-        state = status.get(spec.get("about", ""), "")
+        state = status[index] if status else ""
         if not entries:
             lines.append(f"| {name} | {limit_text(spec)} | no figure | | | {state or 'not measured'} |")
             continue
@@ -210,7 +211,7 @@ def bench_seconds(spec_folder, corner="tt"):
 
 
 def times_block(seconds, ci_seconds):
-    lines = [f"The whole of .ci/run took {ci_seconds / 60:.0f} minutes on 8 cores. One run of "
+    lines = [f"The sign-off run took {ci_seconds / 60:.0f} minutes on 8 cores. One run of "
              "each bench at tt took, under the load of that run:", "",
              "| Bench | Minutes at tt |", "|---|---|"]
     for bench, value in sorted(seconds.items()):
@@ -226,7 +227,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True)
     parser.add_argument("--table")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--ci-seconds", type=float, help="time of .ci/run, for the times table")
+    parser.add_argument("--ci-seconds", type=float, help="time of the sign-off run, for the times table")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.config)

@@ -41,12 +41,25 @@ def test_worst_in_either_order(order):
     assert tables.worst(GAIN, two_sided)[0] == "a"
 
 
-def test_statistic_row_gives_mean_and_three_sigma():
+def test_statistic_row_gives_its_bounds():
     spec = {"name": "sense_offset", "min": -5, "max": 5, "unit": "mA", "statistic": "3sigma"}
     figure, where, _ = tables.figure_text(spec, values()["sense_offset"])
-    # samples 1, -1, 3: mean 1, sample sigma 2
-    assert figure == "mean 1, 3 sigma 6 mA (3 samples)"
-    assert where == "every sample"
+    assert figure == "-2.5 to 2.25 mA"
+    assert where == "tt, 3sigma of 100 samples"
+
+
+def test_status_follows_row_order(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                    "|---|---|---|---|---|---|---|---|\n"
+                    "| same words | at most 3 | 1 | % | tt | 1 | 1 | met |\n"
+                    "| same words | at most 3 |  | % |  |  |  | not measured |\n")
+    status = tables.read_status(path)
+    assert status == ["met", "not measured"]
+    lines = tables.table([GAIN, CURRENT], values(), status)
+    assert lines[2].endswith("| met |") and lines[3].endswith("| not measured |")
+    with pytest.raises(tables.TableError, match="2 rows"):
+        tables.table([GAIN], values(), status)
 
 
 def test_table_names_netlists_and_missing_rows():
@@ -135,7 +148,7 @@ def test_bench_seconds_known_answer(tmp_path):
     assert seconds == {"channel": pytest.approx(600.0), "sense_dc": pytest.approx(90.0),
                        "sense_loop": pytest.approx(30.0)}
     lines = tables.times_block(seconds, 1800.0)
-    assert "30 minutes" in lines[0]
+    assert "sign-off run took 30 minutes" in lines[0]
     assert "| channel | 10.0 |" in lines
 
 

@@ -100,6 +100,9 @@ channel_corners (ff_cold and ff_hot). Each of those runs stops with ngspice
 'timestep too small' at node vin on a trip edge. They now stand in
 signoff/pending with their reasons, and every other row of that run is met.
 
+The sense and trip plots are drawn by scripts/plots.py from the tt runs of the
+same sign-off run (`make main` draws them from its own runs).
+
 ![sense staircase](plots/sense_dc.png)
 ![trip transient](plots/trip_step.png)
 ![sense core layout](plots/sense_core_layout.png)

@@ -134,7 +134,10 @@ the shorter steps. A fourth, tried afterwards on one deck only, points at the
 cause: trip_step at ff_hot ran through once the gate driver's inner nets
 (offreq, the NAND and latch stack nodes and the hold NOR nodes) had 5 fF
 wire loads each, and did not with 5 fF on the comparator's inner nets alone.
-That change is the next step, followed by a whole sign-off run.
+In the same copy, trip_step, test_trip and channel then ran through at
+ff_cold and ff_hot, and trip_dc gave figures for tt samples 11 and 12 (the
+other ten tt samples unchanged), in single `signoff sim` runs. That change
+is the next step, followed by a whole sign-off run.
 
 2.9 Loop stability in the soft start
 ------------------------------------

@@ -130,7 +130,7 @@ and channel at ff_cold and ff_hot. Those rows stand in signoff/pending.
 
 Three attempts are recorded for them: the solver settings above, the
 alternative settings above on the stopping decks, and the wire loads with
-the shorter steps. A fourth, tried afterwards on one deck only, points at the
+the shorter steps. A fourth, tried afterwards in a copy, points at the
 cause: trip_step at ff_hot ran through once the gate driver's inner nets
 (offreq, the NAND and latch stack nodes and the hold NOR nodes) had 5 fF
 wire loads each, and did not with 5 fF on the comparator's inner nets alone.

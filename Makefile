@@ -53,7 +53,7 @@ RUN := build/signoff/shemon/spec
 results: $(PYTHON)
 	$(PYTHON) scripts/tables.py $(RUN)/values.csv --config $(CONFIG) \
 	    --commit $$(git rev-parse --short HEAD) --command "signoff run $(CONFIG)" \
-	    --table $(RUN)/table.md $(if $(RUN_SECONDS),--ci-seconds $(RUN_SECONDS))
+	    --table $(RUN)/table.md $(if $(RUN_SECONDS),--run-seconds $(RUN_SECONDS))
 
 # ------------------------------------------------------------------------------
 # Review runs, outside CI

@@ -6,10 +6,11 @@
 
 Usage: tables.py VALUES_CSV --config signoff/shemon.toml --commit SHA
                  --command "signoff run signoff/shemon.toml" [--table TABLE_MD]
-                 [--readme README.md]
+                 [--readme README.md] [--run-seconds N]
 
 Each row of the configuration gets its limit, its worst figure over every
-corner and sample of the run (or mean and 3 sigma for a statistic row), where
+corner and sample of the run (or the mean less and plus 3 sigma for a
+statistic row), where
 that figure came from, and the netlist it was simulated on. signoff labels a
 run "schematic" unless every block is drawn, so the cells that the
 configuration gives a layout are named as extracted beside that label. The status is the
@@ -210,8 +211,8 @@ def bench_seconds(spec_folder, corner="tt"):
     return seconds
 
 
-def times_block(seconds, ci_seconds):
-    lines = [f"The sign-off run took {ci_seconds / 60:.0f} minutes on 8 cores. One run of "
+def times_block(seconds, run_seconds):
+    lines = [f"The sign-off run took {run_seconds / 60:.0f} minutes on 8 cores. One run of "
              "each bench at tt took, under the load of that run:", "",
              "| Bench | Minutes at tt |", "|---|---|"]
     for bench, value in sorted(seconds.items()):
@@ -227,7 +228,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True)
     parser.add_argument("--table")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--ci-seconds", type=float, help="time of the sign-off run, for the times table")
+    parser.add_argument("--run-seconds", type=float, help="time of the sign-off run, for the times table")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.config)
@@ -237,9 +238,9 @@ def main(argv=None):
         block += table(rows, values, status, read_drawn(args.config))
         readme = pathlib.Path(args.readme)
         text = replace_block(readme.read_text(), block)
-        if args.ci_seconds is not None:
+        if args.run_seconds is not None:
             seconds = bench_seconds(pathlib.Path(args.values).parent)
-            text = replace_block(text, times_block(seconds, args.ci_seconds), TIMES_BEGIN, TIMES_END)
+            text = replace_block(text, times_block(seconds, args.run_seconds), TIMES_BEGIN, TIMES_END)
         readme.write_text(text)
     except (TableError, tomllib.TOMLDecodeError, KeyError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)

@@ -97,5 +97,15 @@ xcw_hold   HOLD   VSS cparasitic c=20f
 xcw_low    gatelow VSS cparasitic c=5f
 xcw_holdb  holdb  VSS cparasitic c=5f
 xcw_holdn  holdn  VSS cparasitic c=5f
+* Inner nets: a drawn net carries a few fF, and without it the solver finds
+* no step on the trip edge at ff (timestep too small at vin).
+xcw_offreq offreq VSS cparasitic c=5f
+xcw_nandx  nandx  VSS cparasitic c=5f
+xcw_onx    onx    VSS cparasitic c=5f
+xcw_latp   latp   VSS cparasitic c=5f
+xcw_latn   latn   VSS cparasitic c=5f
+xcw_holdp  holdp  VSS cparasitic c=5f
+xcw_holdq  holdq  VSS cparasitic c=5f
+xcw_holdbp holdbp VSS cparasitic c=5f
 
 .ends gate_driver

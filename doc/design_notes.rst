@@ -121,23 +121,46 @@ same deck stopped at the same instant with KLU, reltol=1e-5, chgtol=1e-15,
 rshunt=1e9 and 50 transient iterations; chgtol=1e-16 let two of three
 such decks run through at twice the run time. What is used now is
 first-order Gear (maxord=1) with a current tolerance of 0.1 nA, wire loads
-of 5 fF on the gate-hold latch's nets, and a maximum step of 0.1 us in
-sense_dc, trip_dc and trip_step and of 50 ns in channel and test_trip. In the
-sign-off run of commit d61decd, every sense_dc run (5 corners and 100
-samples) ran through, and 145 of 150 trip_dc runs. The trip edge still
-stopped 5 trip_dc samples, trip_step and test_trip at ff_cold and ff_hot,
-and channel at ff_cold and ff_hot. Those rows stand in signoff/pending.
+of 5 fF on the gate driver's inner nets (offreq, the NAND and latch stack
+nodes, the hold latch and NOR nodes) and on the comparator's (the Schmitt
+inverter's source nodes nmid and pmid, and the hysteresis node), 1 nF of pin
+decoupling on VIN in the testbench fixture, and a maximum step of 20 ns in
+trip_dc and test_trip, 0.1 us in sense_dc and trip_step, and 50 ns in
+channel.
 
-Three attempts are recorded for them: the solver settings above, the
-alternative settings above on the stopping decks, and the wire loads with
-the shorter steps. A fourth, tried afterwards in a copy, points at the
-cause: trip_step at ff_hot ran through once the gate driver's inner nets
-(offreq, the NAND and latch stack nodes and the hold NOR nodes) had 5 fF
-wire loads each, and did not with 5 fF on the comparator's inner nets alone.
-In the same copy, trip_step, test_trip and channel then ran through at
-ff_cold and ff_hot, and trip_dc gave figures for tt samples 11 and 12 (the
-other ten tt samples unchanged), in single `signoff sim` runs. That change
-is the next step, followed by a whole sign-off run.
+Nine attempts are recorded. The first was the solver settings above. The
+second tried the alternative settings above on the stopping decks. The third
+added 5 fF on the hold latch's nets with the shorter steps, and in the
+sign-off run of commit d61decd every sense_dc run and 145 of 150 trip_dc
+runs ran through, while trip_step, test_trip and channel still stopped at
+ff_cold and ff_hot. The fourth added the 5 fF loads on the driver's other
+inner nets, and the fifth the decoupling on VIN. In a whole sign-off run of
+those circuits (as committed in 70552f1), trip_step, test_trip and channel gave
+figures at every corner and were met, and 145 of 150 trip_dc runs ran
+through. The five that stopped (ff_cold samples 1, 8, 11 and 27, ff_hot
+sample 20) were other samples than before.
+
+The sixth attempt, on copies of those five decks, made the fixture's 10 mohm
+source resistance on VIN 1 uohm, and all five ran through at 118.2 to 120.4
+mA. The seventh made that change in the fixture itself: trip_dc at ff_cold
+then stopped at 7 of 30 samples (2, 10, 18, 21, 22, 29 and 30), so the
+source resistance was not the cause and went back to 10 mohm. In the three
+stopping runs rerun with every node saved (ff_cold samples 1, 2 and 4), the
+last accepted step had the Schmitt inverter's output TRIP at 0.43 to 0.49 V
+and rising, with its hysteresis switch starting to conduct. The steps had
+grown to the 0.1 us maximum on the slow ramp, so the next one probably
+reached into the inverter's regeneration. The eighth added the comparator's
+inner wire loads, after which ff_cold sample 1 ran through in a copy; trip_dc
+then stopped at 3 of 30 samples at ff_cold (4, 5, 25) and 2 of 30 at ff_hot
+(2, 17). On copies of ff_cold sample 4, a maximum step of 50 ns or 20 ns, or
+chgtol=1e-16, each let it run through. The ninth limits trip_dc's step to
+20 ns, which costs about a tenth more run time. With it, `signoff sim` of
+trip_dc at each of the five corners with its 30 samples ran all 150 runs
+through, with trip points of 117.7 to 125.4 mA (schematic blocks, extracted
+sense core).
+With the comparator's wire loads, test_trip at ff_cold stopped on a trip
+edge of the search at 50 ns steps, and ran through at 20 ns and at 25 ns in
+copies (ff_hot too at 20 ns), so test_trip also steps at most 20 ns.
 
 2.9 Loop stability in the soft start
 ------------------------------------
@@ -206,6 +229,7 @@ tt and 0.126 % at ff_cold, against the 3 % limit.
 ------------------------
 
 `python3 scripts/ratio_sigma.py build/signoff/shemon/spec` on the sign-off
-run of commit d61decd reads the sense slope of each of the 100 mismatch
-samples of sense_dc. The replica-to-main ratio has a sigma of 0.30 % about
-a mean slope of 1.0008 uA per mA (schematic blocks, extracted sense core).
+runs of commit d61decd and of the circuits as committed in 70552f1 reads the
+sense slope of each of the 100 mismatch samples of sense_dc. In every run
+the replica-to-main ratio has a sigma of 0.30 % about a mean slope of 1.0008
+uA per mA (schematic blocks, extracted sense core).

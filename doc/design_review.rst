@@ -50,15 +50,15 @@ plan's.
 =====  =========================================  ========================================  ===========================================================
 Item   Failing case and fix                       Shown by                                  Status
 =====  =========================================  ========================================  ===========================================================
-D13    Transients stop at the trip edge with      every row measured at every corner and    Open. Most runs now finish (design notes, section 2.8);
-       'timestep too small'.                      sample                                    the trip edge at ff still stops, listed in signoff/pending.
+D13    Transients stop at the trip edge with      every row measured at every corner and    Wire loads on the driver's and comparator's inner nets,
+       'timestep too small'.                      sample                                    20 ns steps in trip_dc (design notes 2.8). See the results.
 D14    A bench's start depends on the operating   every bench at ss_cold and over the       Met. Every bench ramps VIN with EN low, raises EN with at
        point. Benches start from EN low and a     samples                                   most 70 mA of load, and then moves to what it measures.
        real EN edge.
 D15    A hard short on VOUT while on pulls GATE   channel case short_on                     Gate hold NMOS after the soft start (design notes 2.10).
-       below VSS through the Miller capacitor.                                              Met at tt, ss_hot and ss_cold; ff stops (D13).
+       below VSS through the Miller capacitor.                                              Met at every corner.
 D16    Losing DVDD leaves the switch on.          channel case dvdd_loss                    DVDD detector forces every level_up output low (design
-                                                                                            notes 2.11). Met at tt, ss_hot and ss_cold.
+                                                                                            notes 2.11). Met at every corner.
 D17    Loop stability in the soft start not       loop_phase_margin, loop_gain_margin       Met. Compensation raised to 7.9 pF (design notes 2.9).
        shown. sense_loop also opens the loop      (points on, sat_20ma, sat_30ma,
        with the switch saturated.                 sat_90ma, sat_100ma)

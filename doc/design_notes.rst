@@ -229,7 +229,8 @@ tt and 0.126 % at ff_cold, against the 3 % limit.
 ------------------------
 
 `python3 scripts/ratio_sigma.py build/signoff/shemon/spec` on the sign-off
-runs of commit d61decd and of the circuits as committed in 70552f1 reads the
-sense slope of each of the 100 mismatch samples of sense_dc. In every run
-the replica-to-main ratio has a sigma of 0.30 % about a mean slope of 1.0008
-uA per mA (schematic blocks, extracted sense core).
+run of `.ci/run` on a clean clone of commit b70d4d0 reads the sense slope of
+each of the 100 mismatch samples of sense_dc. The replica-to-main ratio has a
+sigma of 0.30 % about a mean slope of 1.0008 uA per mA (schematic blocks,
+extracted sense core). The runs of commit d61decd and of the circuits as
+committed in 70552f1 gave the same figures.

@@ -50,8 +50,8 @@ plan's.
 =====  =========================================  ========================================  ===========================================================
 Item   Failing case and fix                       Shown by                                  Status
 =====  =========================================  ========================================  ===========================================================
-D13    Transients stop at the trip edge with      every row measured at every corner and    Wire loads on the driver's and comparator's inner nets,
-       'timestep too small'.                      sample                                    20 ns steps in trip_dc (design notes 2.8). See the results.
+D13    Transients stop at the trip edge with      every row measured at every corner and    Met. Every run finishes in the CI run of b70d4d0, with
+       'timestep too small'.                      sample                                    inner-net wire loads and 20 ns steps (design notes 2.8).
 D14    A bench's start depends on the operating   every bench at ss_cold and over the       Met. Every bench ramps VIN with EN low, raises EN with at
        point. Benches start from EN low and a     samples                                   most 70 mA of load, and then moves to what it measures.
        real EN edge.

@@ -63,22 +63,22 @@ is the only block drawn. Rows that are not met yet, and parts not built yet,
 are listed with their reasons in signoff/pending, which CI prints.
 
 <!-- results: written by scripts/tables.py, do not edit -->
-Run: `signoff run signoff/shemon.toml` on commit d61decd.
+Run: `signoff run signoff/shemon.toml` on commit b70d4d0.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | sense_inl | at most 0.75 % | 0.06591 % | ss_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
 | sense_gain_error | -3 to 3 % | -0.1921 % | ff_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
 | sense_offset | -5 to 5 mA | -2.459 to 2.397 mA | tt, 3sigma of 100 samples | schematic (sense_core extracted) | met on the schematic |
-| trip_point | 108 to 132 mA | no figure | | | not measured |
-| trip_response | at most 5 us | no figure | | | not measured |
-| test_trip_match | -10 to 10 mA | no figure | | | not measured |
+| trip_point | 108 to 132 mA | 125.4 mA | ff_cold sample 28 (worst of 150) | schematic (sense_core extracted) | met on the schematic |
+| trip_response | at most 5 us | 0.7764 us | ss_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
+| test_trip_match | -10 to 10 mA | -3.253 mA | ff_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
 | quiescent | at most 180 uA | 46.49 uA | tt (worst of 1) | schematic (sense_core extracted) | met on the schematic |
 | switch_ron | at most 1 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core extracted) | met on the schematic |
 | switch_ron_stretch | at most 0.7 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core extracted) | met on the schematic (stretch) |
 | off_leakage | at most 1 uA | 0.3072 uA | ff_hot (worst of 2) | schematic (sense_core extracted) | met on the schematic (stretch) |
 | channel_typical | at most 0 | 0 | tt (worst of 1) | schematic (sense_core extracted) | met on the schematic |
-| channel_corners | at most 0 | no figure | | | not measured |
+| channel_corners | at most 0 | 0 | tt (worst of 5) | schematic (sense_core extracted) | met on the schematic |
 | loop_phase_margin | at least 45 deg | 50.59 deg | ff_cold iload=10m (worst of 10) | schematic (sense_core extracted) | met on the schematic |
 | loop_gain_margin | at least 10 dB | 13.37 dB | ff_cold iload=10m (worst of 10) | schematic (sense_core extracted) | met on the schematic |
 | model_agreement | -2 to 2 % | no figure | | | not measured |
@@ -89,16 +89,15 @@ Run: `signoff run signoff/shemon.toml` on commit d61decd.
 | sequencer_hold_slow | at least 0 ns | no figure | | | not measured |
 | sequencer_setup_fast | at least 0 ns | no figure | | | not measured |
 | sequencer_hold_fast | at least 0 ns | no figure | | | not measured |
-| test_dwell_rule | at most 1.333 us | 1.202 us | ss_cold (worst of 5) | schematic (sense_core extracted) | met on the schematic |
+| test_dwell_rule | at most 1.333 us | 1.201 us | ss_cold (worst of 5) | schematic (sense_core extracted) | met on the schematic |
 | channel_supply_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core extracted) | met on the schematic |
 <!-- end of results -->
 
-That run ended SIGNOFF FAIL, because four rows gave no figure at some corners
-or samples and were not yet on the pending list: trip_point (5 of 150
-trip_dc runs), trip_response and test_trip_match (ff_cold and ff_hot) and
-channel_corners (ff_cold and ff_hot). Each of those runs stops with ngspice
-'timestep too small' at node vin on a trip edge. They now stand in
-signoff/pending with their reasons, and every other row of that run is met.
+That run is the sign-off step of `.ci/run` on a clean clone of commit
+b70d4d0, and it ended SIGNOFF OPEN. Every row that gave a figure is met, at
+every corner and sample the limits name. The rows without a figure belong to
+the trip-search sequencer and the Verilog-A model, which are not built yet
+and stand in signoff/pending with the other parts still to come.
 
 The sense and trip plots are drawn by scripts/plots.py from the tt runs of the
 same sign-off run (`make main` draws them from its own runs).
@@ -130,20 +129,22 @@ build/layout/sense_core.gds, `make gmid` writes the gm/ID tables used for
 sizing, and `make review` runs the review cases that are not in CI.
 `.ci/run` installs the Python packages in a virtual environment, runs the
 tests, draws the core and then runs the sign-off of every configuration in
-signoff/. The sign-off of signoff/shemon.toml alone takes about 80 minutes on
-8 cores, well over the 30 minutes aimed at, because channel and test_trip
-run with a 50 ns step and the mismatch rows take 250 transient runs.
+signoff/. The sign-off of signoff/shemon.toml alone takes about 83 minutes on
+8 cores, well over the 30 minutes aimed at, because channel runs with a
+50 ns step, trip_dc and test_trip with 20 ns, and the mismatch rows take 250
+transient runs. `.ci/run` on the clean clone of commit b70d4d0 took 83
+minutes in all.
 
 <!-- times: written by scripts/tables.py, do not edit -->
-The sign-off run took 78 minutes on 8 cores. One run of each bench at tt took, under the load of that run:
+The sign-off run took 83 minutes on 8 cores. One run of each bench at tt took, under the load of that run:
 
 | Bench | Minutes at tt |
 |---|---|
-| channel | 16.0 |
-| comparator_delay | 0.2 |
-| quiescent | 1.2 |
-| sense_dc | 1.5 |
-| sense_loop | 0.7 |
-| test_trip | 13.0 |
-| trip_step | 2.1 |
+| channel | 14.3 |
+| comparator_delay | 0.1 |
+| quiescent | 1.0 |
+| sense_dc | 1.2 |
+| sense_loop | 0.5 |
+| test_trip | 14.0 |
+| trip_step | 1.7 |
 <!-- end of times -->

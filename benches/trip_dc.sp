@@ -29,8 +29,8 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 set filetype=ascii
 save time v(lset) v(fault) v(xdut.xchannel.gate)
 stop when v(fault) > 0.7 when time > 90u
-* Steps of at most 20 ns: with 0.1 us, 5 of 150 runs stepped into the Schmitt
-* inverter's regeneration and stopped with 'timestep too small'.
+* Steps of at most 20 ns. With 0.1 us, 5 of 150 runs stopped with 'timestep
+* too small' as the comparator's Schmitt inverter began to regenerate.
 tran 0.1u 260u 0 20n
 write trip_dc.raw v(lset) v(fault) v(xdut.xchannel.gate)
 .endc

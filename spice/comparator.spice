@@ -47,8 +47,7 @@ xsn3 VIN   TRIP nmid VSS sg13_hv_nmos w=0.5u l=1u ng=1       ; feedback, sets th
 xcw_cmp   CMP   VSS cparasitic c=30f
 xcw_itrip ITRIP VSS cparasitic c=20f
 xcw_trip  TRIP  VSS cparasitic c=20f
-* Inner nets: a drawn net carries a few fF, and without it the Schmitt
-* inverter's regeneration stopped trip_dc at ff (timestep too small at vin).
+* Inner nets, a few fF each once drawn
 xcw_nmid  nmid  VSS cparasitic c=5f
 xcw_pmid  pmid  VSS cparasitic c=5f
 xcw_hyst  hyst  VSS cparasitic c=5f

@@ -8,8 +8,7 @@
 * Supplies and logic drivers
 * ------------------------------------------------------------------------------
 rvin   vin_set  vin   10m
-* Pin decoupling. Without a capacitance of its own, VIN behind 10 mohm stopped
-* trip edges with 'timestep too small' at node vin.
+* Pin decoupling
 cvin   vin      0     1n
 rdvdd  dvdd_set dvdd  1
 ren    en_set   en    100

@@ -97,8 +97,7 @@ xcw_hold   HOLD   VSS cparasitic c=20f
 xcw_low    gatelow VSS cparasitic c=5f
 xcw_holdb  holdb  VSS cparasitic c=5f
 xcw_holdn  holdn  VSS cparasitic c=5f
-* Inner nets: a drawn net carries a few fF, and without it the solver finds
-* no step on the trip edge at ff (timestep too small at vin).
+* Inner nets, a few fF each once drawn
 xcw_offreq offreq VSS cparasitic c=5f
 xcw_nandx  nandx  VSS cparasitic c=5f
 xcw_onx    onx    VSS cparasitic c=5f

@@ -44,9 +44,11 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 .control
 set filetype=ascii
 save time v(lset) i(vadc) v(xdut.xchannel.gate)
+* Steps of at most 0.25 us, which the settling after each load step and the
+* gate hold at the end of the soft start keep shorter where they need it.
 * uic: the run starts from every node at 0 V with VIN at 0 V, as the chip
 * powers up, with no operating point.
-tran 0.1u 208.5u 0 0.1u uic
+tran 0.1u 208.5u 0 0.25u uic
 write sense_dc.raw v(lset) i(vadc) v(xdut.xchannel.gate)
 .endc
 .end

@@ -99,8 +99,15 @@ write loop_on_current.raw v(mcg) i(vprobe)
 * ------------------------------------------------------------------------------
 * Switch saturated with VOUT at 2.0 V
 * ------------------------------------------------------------------------------
+* Each saturated point belongs to one iload run, the low plateau loads to
+* 10 mA and the high ones to 150 mA, so no point is run twice.
 * Swept with no load, the holding source carries the whole switch current,
 * so one sweep gives the plateau of every load point.
+if iload < 0.05
+  set plateau_loads = ( 20 30 )
+else
+  set plateau_loads = ( 90 100 )
+end
 alter @rgon[resistance] = 1e12
 alter @rhold[resistance] = 1m
 alter @vlset[dc] = 0
@@ -109,7 +116,7 @@ let gate_high = vdd - 0.4
 dc vgset $&gate_low $&gate_high 5m
 set sweep = $curplot
 
-foreach load 20 30 90 100
+foreach load $plateau_loads
   let current = $load * 1e-3
   meas dc gate_plateau_v when i(vhold)=$&current
   alter @vgset[dc] = gate_plateau_v

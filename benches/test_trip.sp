@@ -21,19 +21,12 @@ vlset lset     0 pwl(0 0 234u 0 235u 0.070 327u 0.070 329u 0.104 489u 0.136)
 * ------------------------------------------------------------------------------
 * Step limit at the trips
 * ------------------------------------------------------------------------------
-* Two 1 pF capacitors across 450 kHz sines a quarter period apart, on from
-* 176 us (code 19, below any test-mode trip) to 236 us (after EN falls) and
-* again from 368 us (the load ramp past 112 mA). ngspice's truncation-error
-* control on their charge keeps every step at about 19 ns there, which the
-* comparator's regeneration needs, while the rest steps up to 0.1 us. Each
-* window lasts whole periods from a zero of its sine. Nothing in the channel
-* connects to them.
-blim1 lim1 0 v = sin(2.827433e6 * (time - 176u)) * u(time - 176u) * u(236u - time)
-+ + sin(2.827433e6 * (time - 368u)) * u(time - 368u)
-clim1 lim1 0 1p
-blim2 lim2 0 v = sin(2.827433e6 * (time - 176.5556u)) * u(time - 176.5556u) * u(236.5556u - time)
-+ + sin(2.827433e6 * (time - 368.5556u)) * u(time - 368.5556u)
-clim2 lim2 0 1p
+* About 19 ns steps from 176 us (code 19, below any test-mode trip) to 236 us
+* (after EN falls), and again from 368 us (the load ramp past 112 mA) until
+* FAULT rises, while the rest steps up to 0.1 us.
+.include benches/step_limit.spice
+xlimit_search 0       step_limit       start=176u stop=236u
+xlimit_ramp   0 fault step_limit_until start=368u
 
 * ------------------------------------------------------------------------------
 * Sequencer

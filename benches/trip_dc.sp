@@ -29,18 +29,11 @@ vlset lset     0 pwl(0 0.070 {tmove} 0.070 {tmove+2u} 0.104 {tmove+82u} 0.136)
 * ------------------------------------------------------------------------------
 * Step limit near the trip
 * ------------------------------------------------------------------------------
-* Two 1 pF capacitors across 450 kHz sines a quarter period apart, which
-* start as the ramp passes 112 mA (tlim). ngspice's truncation-error control
-* on their charge then keeps every step at about 19 ns from tlim on, as a
-* 20 ns maximum step did, which the comparator's regeneration needs, while
-* the power-up and soft start step up to the 0.1 us maximum, as in sense_dc.
-* With one sine the step swung from 10 to 20 ns and a third of the steps
-* were rejected. Nothing in the channel connects to them.
+* About 19 ns steps from the ramp's 112 mA (tlim) on, while the power-up and
+* soft start step up to the 0.1 us maximum, as in sense_dc.
+.include benches/step_limit.spice
 .param tlim={tmove+22u}
-vlim1 lim1 0 sin(0 1 450k {tlim})
-clim1 lim1 0 1p
-vlim2 lim2 0 sin(0 1 450k {tlim+0.5556u})
-clim2 lim2 0 1p
+xlimit 0 step_limit start={tlim} stop=1
 
 xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 
@@ -48,11 +41,11 @@ xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
 set filetype=ascii
 save time v(lset) v(fault) v(xdut.xchannel.gate)
 stop when v(fault) > 0.7 when time > 90u
-* Steps of at most 0.1 us, and about 20 ns from tlim on. With 0.1 us at the
+* Steps of at most 0.25 us, and about 19 ns from tlim on. With 0.1 us at the
 * trip, 5 of 150 runs stopped with 'timestep too small' as the comparator's
 * Schmitt inverter began to regenerate. uic: the run starts from every node
 * at 0 V with VIN at 0 V, as the chip powers up, with no operating point.
-tran 0.1u 180u 0 0.1u uic
+tran 0.1u 180u 0 0.25u uic
 write trip_dc.raw v(lset) v(fault) v(xdut.xchannel.gate)
 .endc
 .end

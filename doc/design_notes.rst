@@ -8,7 +8,9 @@ shemon design notes
 The channel has one analog feedback loop, the drain-equalising loop through
 the OTA, the cascode MC and the replica. Its stability is shown by the
 sense_loop testbench, which opens the loop between the OTA output and the MC
-gate with a Tian probe at 10 and 150 mA. The bias block has no self-biased
+gate with a Tian probe, with the switch fully on at 10 and 150 mA and
+saturated at the soft start's plateau at 20, 30, 90 and 100 mA (section 6.3).
+The bias block has no self-biased
 loop, because every current is mirrored from IBIAS, so it has no start-up row.
 The fault latch, the Schmitt trigger and the level shifters are bistable and
 are set by real edges or by their power-up skew.
@@ -325,3 +327,1261 @@ ramp, and the model holds no
 systematic error of the whole channel, which may explain the narrower
 spread. The record is therefore read as the spread of the mismatch terms,
 not as the channel's trip limits. The two were not compared further.
+
+4 Wire resistance of the drawn sense core
+=========================================
+
+4.1 Replica Vds lost in the core's wiring
+-----------------------------------------
+
+The first drawn sense core brought the source current of the replica and its
+eight neighbouring units to the SRC pin through single Via1 and Via2 cuts and
+18 um of narrow Metal1, and their drain current down the Metal3 DRN trunk past
+the OTA's input rows. The OTA read DRN and VS on wires that carried current.
+The sign-off extracts capacitance only and saw none of it (0.06 % at tt). With
+resistance extracted, core_dc read a sense current 34 % low at tt.
+
+In the present drawing every diffusion column of the replica row is strapped
+up through 14 cuts of each via level to its own strap. Source columns run
+into sheets of Metal2 to Metal5 under the whole row, drain columns into a
+Metal5 strap over it, and both have a TopMetal1 strap. The SRC pin sits on
+the Metal2 sheet under the replica's middle column. The DRN pin ends a tab at
+the drain strap's left end, and the OTA's + input is taken from the tab's end
+through one TopVia1. The replica's three drain columns run past the drain
+strap to VS bars of their own. MC's two source stripes and the OTA's - input
+line meet the bars at the middle column, each on its own wire. The gate bar
+of the row is raised by 1 um, so that every column gets two more Via1 rows
+above the diffusion. The vias, stripes and straps are sized for 24 mA in the
+core during a 2.7 A short on VOUT, with the current limits of the kit's
+process specification (section 2.15).
+
+The table below gives the gain error of core_dc with resistance extracted,
+each figure from `signoff sim` at every corner on a copy of
+signoff/sense_core.toml with parasitics = "rc", before (commit c581577) and
+after (commit 6c3e73d). `signoff sim signoff/sense_core.toml core_dc` gave
+the same capacitance-only figures on both commits: 0.063, 0.052, 0.037,
+0.070 and 0.087 % at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+
+======== ============ ===========
+Corner   c581577 (%)  6c3e73d (%)
+======== ============ ===========
+tt       -34.02       -0.54
+ss_hot   -27.56       -0.35
+ss_cold  -31.29       -0.47
+ff_cold  -40.41       -0.81
+ff_hot   -36.04       -0.59
+======== ============ ===========
+
+The wider straps add wire capacitance to DRN, VS and SRC. With the new core,
+capacitance-only as in the sign-off, `signoff sim signoff/shemon.toml
+sense_loop --corner ff_cold` gave a phase margin of 50.53 deg and a gain
+margin of 13.34 dB (50.59 deg and 13.37 dB in the sign-off run of 4b79bd3),
+and sense_dc at tt a gain error of 0.053 %, as before.
+
+Every corner is inside the 3 % limit, and tt, ff_cold and ff_hot miss the
+0.5 % aimed at. What remains is mostly in the replica's own diffusion
+contacts and Via1 cuts. By hand, the seven contacts of a column (17 ohm each
+in Magic's extraction rules) drop about 80 uV on each side of the replica at
+tt and 100 mA, together about 0.5 % of a Vds near 33 mV. The main units of
+the array have the same contacts in silicon, but their schematic does not,
+so this part of the figure is a difference between the extracted replica and
+the schematic array rather than between replica and main units. The figure
+is largest at ff_cold, the corner expected to have the least Vds (these runs
+do not print Vds).
+
+Three more points came out of trial drawings in the working tree, which
+were not committed. Magic's resistance network leaves out TopMetal1: with
+the SRC pin on Metal5, the trial gave the same figure (-0.799 % at tt) and
+the same number of resistors with and without its TopMetal1 strap. The SRC
+path was therefore made low in resistance on Metal2 to Metal5, and TopMetal1
+is kept for the short current. The first trial, with the SRC strap on Metal5
+and TopMetal1 beside the row and its pin at the middle, gave -0.82 % at tt.
+Solid source sheets on Metal2 to Metal4 under the row, with the pin on
+Metal2, gave -0.60 %, and the taller sheets and the raised gate bar of the
+present drawing -0.54 %. Last, the extracted wire resistors carry Magic's
+typical values at every corner, with no temperature coefficient, so the
+figures at 85 C read slightly optimistic and those at -40 C pessimistic.
+
+4.2 Wire-resistance review
+--------------------------
+
+`make review-rc` runs each drawn block's row, listed in the Makefile's
+REVIEW_RC as CONFIG:BENCH:ROW, at every corner on a copy of its configuration
+with parasitics = "rc" (written under build/review-rc), and replaces the
+record below. It exits non-zero when a corner misses its limit. The sign-off
+configurations keep capacitance-only extraction.
+
+.. review-rc: written by scripts/review_rc.py, do not edit
+
+Run of commit 5dd8950 by `make review-rc`.
+Each row's bench ran at every corner of its configuration on a copy with
+parasitics = "rc" (Magic's resistance and capacitance extraction of the
+drawn block, inside the schematics of the other blocks), written under
+build/review-rc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Extraction
+     - Row
+     - Corner
+     - Figure
+     - Limit
+     - Status
+   * - signoff/sense_core.toml
+     - rc
+     - sense_gain_error
+     - tt
+     - -0.5355 %
+     - -3 to 3 %
+     - met
+   * - signoff/sense_core.toml
+     - rc
+     - sense_gain_error
+     - ss_hot
+     - -0.3458 %
+     - -3 to 3 %
+     - met
+   * - signoff/sense_core.toml
+     - rc
+     - sense_gain_error
+     - ss_cold
+     - -0.4672 %
+     - -3 to 3 %
+     - met
+   * - signoff/sense_core.toml
+     - rc
+     - sense_gain_error
+     - ff_cold
+     - -0.8146 %
+     - -3 to 3 %
+     - met
+   * - signoff/sense_core.toml
+     - rc
+     - sense_gain_error
+     - ff_hot
+     - -0.5908 %
+     - -3 to 3 %
+     - met
+   * - signoff/sense_mirror.toml
+     - rc
+     - mirror_copy_error
+     - tt
+     - 0.01479 %
+     - -0.5 to 0.5 %
+     - met
+   * - signoff/sense_mirror.toml
+     - rc
+     - mirror_copy_error
+     - ss_hot
+     - 0.07177 %
+     - -0.5 to 0.5 %
+     - met
+   * - signoff/sense_mirror.toml
+     - rc
+     - mirror_copy_error
+     - ss_cold
+     - 0.01184 %
+     - -0.5 to 0.5 %
+     - met
+   * - signoff/sense_mirror.toml
+     - rc
+     - mirror_copy_error
+     - ff_cold
+     - 0.04052 %
+     - -0.5 to 0.5 %
+     - met
+   * - signoff/sense_mirror.toml
+     - rc
+     - mirror_copy_error
+     - ff_hot
+     - 0.1977 %
+     - -0.5 to 0.5 %
+     - met
+
+.. end of review-rc
+5 Sense mirror layout
+=====================
+
+5.1 Floorplan
+-------------
+
+The sense mirror is drawn by layout/sense_mirror.py from the kit's PCells,
+with the row, tap and trunk helpers of the sense core's script. Three mirror
+rows lie under three cascode rows, and the protection device xprot has a row
+of its own above them. Every row holds seven units, each in a diffusion of
+its own, with a one-finger dummy at each end whose gate, source and drain are
+tied to VSS. Nets leave every row on Metal2 tracks for Metal3 trunks in a
+channel on the left, as in the core, and every port is labelled on Metal3.
+The cell measures 220.7 x 87.3 um (19273 um2).
+
+The rows are listed below from the bottom. A is an input unit, B an ISENSE
+unit and C the CMP unit.
+
+======  =====================================  ==============
+Row     Devices                                Units
+======  =====================================  ==============
+1       mirror, 3 fingers of 8 um, L = 8 um    B A B A B A B
+2       mirror                                 A B A C A B A
+3       mirror                                 B A B A B A B
+4 to 6  cascode, 6 fingers of 8 um, L = 4 um   as rows 1 to 3
+7       xprot, 2 fingers of 10 um, L = 1 um
+======  =====================================  ==============
+
+5.2 Matching
+------------
+
+Every row is a palindrome and the outer rows are equal, so the input, ISENSE
+and CMP branches share the centre of the array in both directions, in the
+mirror and the cascode rows alike. Units right of the centre are drawn
+mirrored. tests/test_sense_mirror_layout.py checks the unit counts and the
+common centroid. The units do not share diffusion. A unit of three fingers
+ends on VSS at one side and on its drain at the other, so shared diffusion
+would pair units of one branch, and the 15 pairs of a branch cannot be placed
+about one centre. The 1.5 um gap costs 1.8 um a unit, and every unit sees the
+same diffusion edges.
+
+The mirror sources share one VSS strap. Every VSS column has six Via1 cuts
+into a 2.8 um Metal2 strap along its row and six Via2 cuts into a Metal3
+plate over all three mirror rows, which carries the VSS pin. The SNS gate
+bars are joined to the input cascodes' drains on the SNS trunk. The schematic
+is unchanged apart from its wire loads, since LVS drops the end dummies.
+
+5.3 Runs
+--------
+
+`signoff run signoff/sense_mirror.toml` on commit dfb5dc5 ended SIGNOFF
+PASS: DRC and LVS clean, and the planted fault
+(tests/faults/mirror_cmp_drain_on_isense.patch) caught by LVS. A copy of the
+configuration under build/ with `parasitics = "rc"` also ended SIGNOFF PASS on
+the same commit. The copy errors of the extracted mirror are given below in
+percent, capacitance only except for the last column.
+
+=======  ==========  ===========  =======  ========  ==============
+Corner   ISENSE      ISENSE       CMP      CMP       worst, rc
+         12 uA       100 uA       12 uA    100 uA
+=======  ==========  ===========  =======  ========  ==============
+tt       0.0088      0.0020       0.0139   0.0100    0.0148
+ss_hot   0.0688      0.0014       0.0710   0.0056    0.0718
+ss_cold  0.0031      0.0013       0.0072   0.0074    0.0118
+ff_cold  0.0046      0.0028       0.0311   0.0357    0.0405
+ff_hot   0.1845      0.0029       0.1964   0.0205    0.1977
+=======  ==========  ===========  =======  ========  ==============
+
+The resistance of the VSS plate moves no copy by more than 0.005 points. The
+schematic gave 0.188 % at ff_hot and 12 uA in the same deck, so the worst
+figure comes from the devices and not from the layout.
+
+In the channel, `signoff sim signoff/shemon.toml sense_dc --corner tt
+--samples 0` gave the results below, every other block from its schematic and
+the sense core extracted.
+
+=========================================  ==========  =================
+Mirror                                     gain error  slope
+=========================================  ==========  =================
+drawn, extracted (commit dfb5dc5)          0.0530 %    1.0005 uA per mA
+schematic (commit c581577)                 0.0530 %    1.0005 uA per mA
+drawn, nine-unit fault (commit 612d3d2)    -9.952 %    0.9005 uA per mA
+=========================================  ==========  =================
+
+The nine-unit run applied tests/faults/sense_mirror_nine_units.patch, which
+now takes the unit out of the layout script and the schematic alike, in a
+copy of the project with its own repository. model_check at tt on commit
+dfb5dc5 gave a model agreement of 0.023 % with the drawn mirror.
+
+5.4 Run time
+------------
+
+The extracted mirror has one device a finger, 203 in all with the end
+dummies, against 43 instances in the schematic. sense_dc at tt took 62 s
+with the drawn mirror and 48 s with the schematic one, one run at a time on
+the shared machine, so each run of sense_dc, and likely of trip_dc, costs
+about 30 % more. trip_dc, channel and test_trip were not timed with it.
+
+5.5 Design failures
+-------------------
+
+The first deck of the mirror's row biased NCAS from the bias block, and
+signoff failed the row because the bias block has no layout (the figure was
+judged on the schematic only). The deck now feeds the bias block's own
+cascode-gate stack, two devices, from an ideal 2 uA, so that the row
+simulates the drawn mirror alone.
+
+The first drawing ran a CMP track and an XCM track the whole length of every
+cascode row, and an XCM track along every mirror row, although only the
+middle rows hold the CMP unit. The extracted mirror put about 90 fF on CMP
+(36 fF to XPR's parallel tracks and 24 fF to the NCAS gate bars among it),
+where the schematic had estimated 20 fF, and the comparator's delay at 1 mA
+of overdrive rose from 1.20 to 1.67 us at ss_cold, so test_dwell_rule failed
+at four corners in the `.ci/run` of commit 0826327. Each row now carries
+tracks only for the nets of its own columns, which leaves 30 fF on CMP, and
+comparator_delay gave 0.90 to 1.24 us over the corners (`signoff sim
+signoff/shemon.toml comparator_delay` on the change, extracted mirror with
+its fingers merged).
+
+6 Integration method, ISENSE range and loop points
+==================================================
+
+6.1 Second-order integration (D28)
+----------------------------------
+
+Every transient of the sign-off runs first-order Gear (maxord=1), which damps
+ringing. trip_step and the channel's main sequence (the first transient of
+channel.sp, with the other five cut) were therefore rerun at tt and ff_cold
+with the committed options and with two second-order methods, each in its own
+copy of the project: `method=gear maxord=2`, and `method=trap` in place of
+`method=gear maxord=1`, the other options unchanged. The copies also save VOUT
+in trip_step. `make review-d28` makes the copies and runs them two at a time
+with `signoff sim signoff/shemon.toml BENCH --corner C --samples 0 -j 1`, and
+`build/venv/bin/python scripts/ringing.py build/review/d28` reads the figures
+below from their raw files. The copies hold the benches, circuits and options
+of commit c581577, and the target and ringing.py are those of commit e39062b.
+Every figure is from the schematic blocks with the extracted sense core
+(capacitance only), without mismatch.
+
+All twelve runs ran to their end, and none stopped with 'timestep too
+small'. The channel's post script fails in the copies because the cut deck
+writes only channel_main.raw, so its checks were taken by ringing.py through
+the main sequence's own checks in measure.py.
+
+The trip_step runs gave these figures. The response is from the load
+crossing 120 mA to the switch current below 10 mA, the soft start ends where
+GATE falls below 0.1 V (EN rises at 12 us), and the time is that of the
+ngspice run alone.
+
+=======  ======  ========  ===========  ==========  ===============  ======  ====
+Corner   Method  Response  FAULT after  Soft start  VOUT overshoot   Points  Time
+                 (us)      crossing     end (us)    at soft-start            (s)
+                           (us)                     end (mV)
+=======  ======  ========  ===========  ==========  ===============  ======  ====
+tt       gear1   0.692     0.672        76.08       none             5140    65
+tt       gear2   0.704     0.684        76.08       none             1620    17
+tt       trap    0.701     0.680        76.08       none             1400    15
+ff_cold  gear1   0.623     0.608        82.23       10.4             5518    68
+ff_cold  gear2   0.634     0.619        82.23       8.6              1708    18
+ff_cold  trap    0.630     0.615        82.23       7.4              1450    20
+=======  ======  ========  ===========  ==========  ===============  ======  ====
+
+The channel's main sequence gave these figures. Its checks are those of
+measure.py (turn-on, sense at 50 and 100 mA, trip on the 240 mA step, latched
+off, cleared and restarted), the peak turn-on current is that into the 100 nF,
+and the trip times are from the load crossing 120 mA (EN rises at 20 us).
+
+=======  ======  ======  ========  =========  ===========  ==========  ==========  ======  ====
+Corner   Method  Failed  Turn-on   Sense at   FAULT after  Current     Soft start  Points  Time
+                 checks  peak      100 mA     crossing     below 10    end (us)            (s)
+                         (mA)      (uA)       (us)         mA (us)
+=======  ======  ======  ========  =========  ===========  ==========  ==========  ======  ====
+tt       gear1   0       19.13     99.17      0.570        0.591       84.14       11664   110
+tt       gear2   0       19.13     99.21      0.581        0.602       84.14       6892    52
+tt       trap    0       19.13     99.21      0.550        0.571       84.14       6510    47
+ff_cold  gear1   0       20.78     99.38      0.526        0.541       90.27       12191   118
+ff_cold  gear2   0       20.79     99.41      0.536        0.551       90.27       7006    49
+ff_cold  trap    0       20.79     99.42      0.537        0.552       90.27       6666    56
+=======  ======  ======  ========  =========  ===========  ==========  ==========  ======  ====
+
+GATE and VOUT were searched for ringing over two windows of each run: from
+2 us before the end of the soft start to 8 us after it, and for 8 us from the
+moment GATE has risen to within 0.3 V of its final level after the trip. A
+turn is a reversal of more than 1 mV. No method showed a turn on GATE in
+either window, or on VOUT after the trip, in any run. The only turn was one
+overshoot of VOUT at the end of trip_step's soft start at ff_cold, 10.4 mV
+with gear1 and less with the second-order methods, which settled without a
+second turn. So the second-order runs show no oscillation that first-order
+Gear hid, and their trip times differ from gear1's by at most 0.02 us
+(4 %). The sense at 100 mA, averaged over the 5 us that follow its 5 us load
+ramp, differs by at most 0.04 uA between the methods.
+
+The second-order runs of trip_step took 23 to 29 % of gear1's time with a
+quarter to a third of its time points, and those of the channel 42 to 47 %
+with a little over half. The times were taken with two runs at once and
+other work on the same 8 cores, from the files of each run, because
+`signoff sim channel` also runs the corner at VIN 3.6 V for the
+supply-crossing row, one run after the other. These are twelve runs at two
+corners without mismatch, so they do not show that trap or maxord=2 runs
+through every bench, corner and sample, in particular through the trip edges
+where 'timestep too small' was met (2.8).
+
+6.2 Sense gain at the ends of the ISENSE range
+----------------------------------------------
+
+sense_pin holds the load at 100 and 150 mA with the ISENSE pin at 0.9 V and
+at VIN - 0.5 V, after a turn-on from DC supplies and an operating point with
+EN low. `signoff sim signoff/shemon.toml sense_pin --corner C --samples 0 -j 1`
+on commit 162c1d4, two corners at a time, gave these gain errors in percent
+(schematic blocks, extracted sense core with capacitance only). The soft start
+ends where GATE falls below 0.1 V (EN rises at 2 us).
+
+=======  ======  =========  ==========  ==========  =========  ==========  ====
+Corner   Worst   100 mA,    100 mA,     150 mA,     150 mA,    Soft start  Time
+                 0.9 V      VIN-0.5 V   VIN-0.5 V   0.9 V      end (us)    (s)
+=======  ======  =========  ==========  ==========  =========  ==========  ====
+tt       0.059   0.049      0.059       0.058       0.051      66.0        30
+ss_hot   -0.331  -0.185     -0.177      -0.327      -0.331     60.1        29
+ss_cold  0.045   0.035      0.042       0.045       0.039      57.7        28
+ff_cold  0.083   0.067      0.080       0.083       0.070      72.2        32
+ff_hot   -0.356  -0.203     -0.183      -0.352      -0.356     74.3        30
+=======  ======  =========  ==========  ==========  =========  ==========  ====
+
+The holds follow sense_dc's rule for 10 mA steps, while sense_pin steps by
+30 and 50 mA. While its first load step was still at 88 us, two copies were
+run at ff_hot with the same command: one with every hold doubled and the first
+step at 100 us, and one with the first step at 80 us, as now committed.
+Against the 88 us bench, the doubled holds moved the 100 mA point at 0.9 V
+from -0.203 % to -0.191 % and the worst figure from -0.3556 % to -0.3558 %,
+and the 80 us start gave the same figures to 0.0001 %.
+
+The bench was then moved to the power-up that the other channel benches use
+(VIN ramped from 0 V with uic, EN at 12 us, every step 10 us later), because
+the whole channel's operating point is not reliable (section 7). At ff_hot it
+gave -0.355 % (`signoff sim` on commit 81a96fc, extracted
+sense core and mirror with their fingers merged). The table above was not
+rerun.
+
+6.3 Loop points
+---------------
+
+sense_loop's iload=10m run opens the loop on at 10 mA and saturated at 20 and
+30 mA, and its iload=150m run on at 150 mA and saturated at 90 and 100 mA.
+Each run prints the load and switch state of the point that set each margin.
+`signoff sim signoff/shemon.toml sense_loop --corner C --samples 0 -j 1` on
+commit 162c1d4 gave these margins (schematic blocks, extracted sense core
+with capacitance only), in 36 s at tt and 33 s at ff_cold for both runs.
+
+=======  =====  =============  ================  ===========  ================
+Corner   iload  Phase margin   Point             Gain margin  Point
+                (deg)                            (dB)
+=======  =====  =============  ================  ===========  ================
+tt       10m    57.93          saturated, 20 mA  15.93        saturated, 20 mA
+tt       150m   61.25          saturated, 90 mA  18.62        saturated, 90 mA
+ff_cold  10m    50.59          saturated, 20 mA  13.37        saturated, 20 mA
+ff_cold  150m   55.01          saturated, 90 mA  16.11        saturated, 90 mA
+=======  =====  =============  ================  ===========  ================
+
+The on points had 85.6 to 88.9 deg and 39.6 to 51.5 dB. Before the split,
+both runs printed the worst of all five points, so the iload=150m run repeated
+the 20 mA figure.
+
+7 Sign-off time
+===============
+
+7.1 Where the time goes
+-----------------------
+
+The sign-off of release 3 took 55 minutes on 8 cores, against the 20 minutes
+that release 4 must reach and the 30 minutes that releases 4 to 6 share.
+Most of it is ngspice: 150 runs of trip_dc and 105 of sense_dc (most of
+them mismatch samples), six of channel and five of test_trip. `make profile` reruns every deck bench once at tt (and one
+mismatch sample of sense_dc and trip_dc) with ngspice's rusage after every
+analysis and again with the first transient cut at the end of the power-up
+and of the soft start, so that each phase's core-seconds, Newton iterations
+and time points are the difference of two runs. The benches that start with
+uic have no operating point, and their power-up phase includes what an
+operating point would cost. `make profile-before` does the same on commit
+c581577. Both records are below; the runs were made four at a time on this
+machine, with other work on it.
+
+.. profile: written by scripts/sim_profile.py, do not edit
+
+Before, commit c581577 (schematic blocks with the extracted sense core, first-order Gear).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Phase
+     - Core-seconds
+     - Iterations
+     - Time points
+   * - channel
+     - power-up
+     - 15.2
+     - 5334
+     - 1999
+   * - channel
+     - turn-on and soft start
+     - 24.9
+     - 10703
+     - 4147
+   * - channel
+     - main sequence
+     - 59.5
+     - 27593
+     - 11015
+   * - channel
+     - analysis 2
+     - 49.7
+     - 20292
+     - 7894
+   * - channel
+     - analysis 3
+     - 42.6
+     - 18223
+     - 7225
+   * - channel
+     - analysis 4
+     - 45.0
+     - 20931
+     - 8177
+   * - channel
+     - analysis 5
+     - 55.1
+     - 26565
+     - 10096
+   * - channel
+     - analysis 6
+     - 77.4
+     - 39344
+     - 15227
+   * - channel
+     - whole run
+     - 369.4
+     - 168985
+     - 65780
+   * - comparator_delay
+     - analysis 1
+     - 1.0
+     - 4854
+     - 0
+   * - comparator_delay
+     - analysis 2
+     - 6.5
+     - 25628
+     - 12295
+   * - comparator_delay
+     - whole run
+     - 7.5
+     - 30482
+     - 12295
+   * - leakage
+     - analysis 1
+     - 7.9
+     - 4161
+     - 1409
+   * - leakage
+     - whole run
+     - 7.9
+     - 4161
+     - 1409
+   * - quiescent
+     - analysis 1
+     - 23.0
+     - 12586
+     - 4366
+   * - quiescent
+     - whole run
+     - 23.0
+     - 12586
+     - 4366
+   * - sense_dc
+     - power-up
+     - 10.2
+     - 4785
+     - 1657
+   * - sense_dc
+     - turn-on and soft start
+     - 22.7
+     - 9765
+     - 3628
+   * - sense_dc
+     - load staircase
+     - 8.4
+     - 2570
+     - 1275
+   * - sense_dc
+     - whole run
+     - 41.3
+     - 17120
+     - 6560
+   * - sense_dc_sample_1
+     - power-up
+     - 8.1
+     - 4899
+     - 1703
+   * - sense_dc_sample_1
+     - turn-on and soft start
+     - 23.0
+     - 9845
+     - 3653
+   * - sense_dc_sample_1
+     - load staircase
+     - 3.0
+     - 2566
+     - 1275
+   * - sense_dc_sample_1
+     - whole run
+     - 34.0
+     - 17310
+     - 6631
+   * - sense_loop
+     - analysis 1
+     - 0.9
+     - 826
+     - 0
+   * - sense_loop
+     - analysis 2
+     - 1.1
+     - 826
+     - 0
+   * - sense_loop
+     - analysis 3
+     - 0.9
+     - 826
+     - 0
+   * - sense_loop
+     - analysis 4
+     - 3.7
+     - 2914
+     - 0
+   * - sense_loop
+     - analysis 5
+     - 1.5
+     - 1333
+     - 0
+   * - sense_loop
+     - analysis 6
+     - 1.5
+     - 1333
+     - 0
+   * - sense_loop
+     - analysis 7
+     - 1.5
+     - 1333
+     - 0
+   * - sense_loop
+     - analysis 8
+     - 0.7
+     - 672
+     - 0
+   * - sense_loop
+     - analysis 9
+     - 0.8
+     - 672
+     - 0
+   * - sense_loop
+     - analysis 10
+     - 0.8
+     - 672
+     - 0
+   * - sense_loop
+     - analysis 11
+     - 0.9
+     - 758
+     - 0
+   * - sense_loop
+     - analysis 12
+     - 0.9
+     - 758
+     - 0
+   * - sense_loop
+     - analysis 13
+     - 0.9
+     - 758
+     - 0
+   * - sense_loop
+     - analysis 14
+     - 0.8
+     - 781
+     - 0
+   * - sense_loop
+     - analysis 15
+     - 1.1
+     - 781
+     - 0
+   * - sense_loop
+     - analysis 16
+     - 1.0
+     - 781
+     - 0
+   * - sense_loop
+     - whole run
+     - 19.1
+     - 16024
+     - 0
+   * - switch_ron
+     - analysis 1
+     - 26.5
+     - 13878
+     - 4983
+   * - switch_ron
+     - whole run
+     - 26.5
+     - 13878
+     - 4983
+   * - test_trip
+     - power-up
+     - 11.2
+     - 4631
+     - 1624
+   * - test_trip
+     - turn-on and soft start
+     - 21.7
+     - 9402
+     - 3437
+   * - test_trip
+     - trip search
+     - 207.2
+     - 110160
+     - 39208
+   * - test_trip
+     - restart and load ramp to the trip
+     - 116.7
+     - 31685
+     - 13475
+   * - test_trip
+     - whole run
+     - 356.9
+     - 155878
+     - 57744
+   * - trip_dc
+     - power-up
+     - 11.4
+     - 5142
+     - 1883
+   * - trip_dc
+     - turn-on and soft start
+     - 23.0
+     - 9655
+     - 3548
+   * - trip_dc
+     - load ramp to the trip
+     - 13.2
+     - 5456
+     - 2308
+   * - trip_dc
+     - whole run
+     - 47.6
+     - 20253
+     - 7739
+   * - trip_dc_sample_1
+     - power-up
+     - 9.1
+     - 5329
+     - 1937
+   * - trip_dc_sample_1
+     - turn-on and soft start
+     - 20.4
+     - 9511
+     - 3503
+   * - trip_dc_sample_1
+     - load ramp to the trip
+     - 15.3
+     - 5015
+     - 2089
+   * - trip_dc_sample_1
+     - whole run
+     - 44.8
+     - 19855
+     - 7529
+   * - trip_step
+     - power-up
+     - 9.2
+     - 4418
+     - 1578
+   * - trip_step
+     - turn-on and soft start
+     - 23.5
+     - 9637
+     - 3542
+   * - trip_step
+     - load step and trip
+     - 22.2
+     - 10256
+     - 3917
+   * - trip_step
+     - whole run
+     - 54.9
+     - 24311
+     - 9037
+
+After, commit 414fa9d (schematic blocks with the extracted sense core and mirror, their fingers merged, first-order Gear).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Phase
+     - Core-seconds
+     - Iterations
+     - Time points
+   * - channel
+     - power-up
+     - 9.2
+     - 5710
+     - 2098
+   * - channel
+     - turn-on and soft start
+     - 17.0
+     - 10385
+     - 3850
+   * - channel
+     - main sequence
+     - 37.2
+     - 24980
+     - 9539
+   * - channel
+     - analysis 2
+     - 31.8
+     - 19106
+     - 7081
+   * - channel
+     - analysis 3
+     - 29.8
+     - 17087
+     - 6456
+   * - channel
+     - analysis 4
+     - 29.5
+     - 19905
+     - 7511
+   * - channel
+     - analysis 5
+     - 34.8
+     - 26413
+     - 9749
+   * - channel
+     - analysis 6
+     - 52.2
+     - 38248
+     - 14359
+   * - channel
+     - whole run
+     - 241.5
+     - 161834
+     - 60643
+   * - comparator_delay
+     - analysis 1
+     - 1.3
+     - 4682
+     - 0
+   * - comparator_delay
+     - analysis 2
+     - 8.3
+     - 25631
+     - 12287
+   * - comparator_delay
+     - whole run
+     - 9.5
+     - 30313
+     - 12287
+   * - leakage
+     - analysis 1
+     - 5.8
+     - 4552
+     - 1548
+   * - leakage
+     - whole run
+     - 5.8
+     - 4552
+     - 1548
+   * - quiescent
+     - analysis 1
+     - 19.2
+     - 13509
+     - 4686
+   * - quiescent
+     - whole run
+     - 19.2
+     - 13509
+     - 4686
+   * - sense_dc
+     - power-up
+     - 8.1
+     - 5172
+     - 1795
+   * - sense_dc
+     - turn-on and soft start
+     - 14.7
+     - 9930
+     - 3628
+   * - sense_dc
+     - load staircase
+     - 4.9
+     - 1237
+     - 603
+   * - sense_dc
+     - whole run
+     - 27.7
+     - 16339
+     - 6026
+   * - sense_dc_sample_1
+     - power-up
+     - 8.8
+     - 5345
+     - 1849
+   * - sense_dc_sample_1
+     - turn-on and soft start
+     - 13.3
+     - 10061
+     - 3680
+   * - sense_dc_sample_1
+     - load staircase
+     - 4.7
+     - 1247
+     - 608
+   * - sense_dc_sample_1
+     - whole run
+     - 26.8
+     - 16653
+     - 6137
+   * - sense_loop
+     - analysis 1
+     - 0.4
+     - 457
+     - 0
+   * - sense_loop
+     - analysis 2
+     - 0.4
+     - 457
+     - 0
+   * - sense_loop
+     - analysis 3
+     - 0.4
+     - 457
+     - 0
+   * - sense_loop
+     - analysis 4
+     - 1.9
+     - 2754
+     - 0
+   * - sense_loop
+     - analysis 5
+     - 0.5
+     - 836
+     - 0
+   * - sense_loop
+     - analysis 6
+     - 0.6
+     - 836
+     - 0
+   * - sense_loop
+     - analysis 7
+     - 0.6
+     - 836
+     - 0
+   * - sense_loop
+     - analysis 8
+     - 0.4
+     - 605
+     - 0
+   * - sense_loop
+     - analysis 9
+     - 0.4
+     - 605
+     - 0
+   * - sense_loop
+     - analysis 10
+     - 0.5
+     - 605
+     - 0
+   * - sense_loop
+     - whole run
+     - 6.1
+     - 8448
+     - 0
+   * - sense_pin
+     - power-up
+     - 10.2
+     - 5661
+     - 2037
+   * - sense_pin
+     - turn-on and soft start
+     - 17.9
+     - 9800
+     - 3552
+   * - sense_pin
+     - load and pin steps
+     - 2.5
+     - 846
+     - 360
+   * - sense_pin
+     - whole run
+     - 30.6
+     - 16307
+     - 5949
+   * - switch_ron
+     - analysis 1
+     - 20.8
+     - 14711
+     - 5311
+   * - switch_ron
+     - whole run
+     - 20.8
+     - 14711
+     - 5311
+   * - test_trip
+     - power-up
+     - 7.8
+     - 5068
+     - 1776
+   * - test_trip
+     - turn-on and soft start
+     - 16.0
+     - 9842
+     - 3625
+   * - test_trip
+     - trip search
+     - 167.7
+     - 110726
+     - 39462
+   * - test_trip
+     - restart and load ramp to the trip
+     - 22.6
+     - 27814
+     - 11310
+   * - test_trip
+     - whole run
+     - 214.1
+     - 153450
+     - 56173
+   * - trip_dc
+     - power-up
+     - 8.3
+     - 5513
+     - 2002
+   * - trip_dc
+     - turn-on and soft start
+     - 14.6
+     - 9888
+     - 3583
+   * - trip_dc
+     - load ramp to the trip
+     - 10.0
+     - 5268
+     - 2211
+   * - trip_dc
+     - whole run
+     - 33.0
+     - 20669
+     - 7796
+   * - trip_dc_sample_1
+     - power-up
+     - 9.2
+     - 5632
+     - 2040
+   * - trip_dc_sample_1
+     - turn-on and soft start
+     - 13.9
+     - 9852
+     - 3569
+   * - trip_dc_sample_1
+     - load ramp to the trip
+     - 10.2
+     - 4750
+     - 1965
+   * - trip_dc_sample_1
+     - whole run
+     - 33.2
+     - 20234
+     - 7574
+   * - trip_step
+     - power-up
+     - 8.4
+     - 4746
+     - 1694
+   * - trip_step
+     - turn-on and soft start
+     - 18.6
+     - 10274
+     - 3801
+   * - trip_step
+     - load step and trip
+     - 12.4
+     - 10898
+     - 4125
+   * - trip_step
+     - whole run
+     - 39.3
+     - 25918
+     - 9620
+.. end of profile
+
+Every run of the channel benches spends about a quarter of its time points in
+the power-up and half in the turn-on and the soft start. The points crowd at
+the circuit's own regenerative edges: the level shifter and the gate driver's
+NAND at the EN edge (about 460 points within 0.1 us), the gate hold latch at
+the end of the soft start (about 500 within 10 us), and the comparator and
+fault latch at the trip, where the bench holds the step near 19 ns.
+test_trip spends most of its run in the trip search, where the sequencer
+steps TEST and the five code lines every 4.2 us. Each of those edges flips a
+level shifter and costs about as many time points as the EN edge.
+
+7.2 Drawn blocks with their fingers merged
+------------------------------------------
+
+Magic writes every finger of a drawn MOS as a device, so the extracted sense
+core has 189 devices where its schematic has 35, and the drawn mirror 203
+where its schematic has 43. ngspice evaluates the PSP model once for each,
+and the extracted core alone made trip_dc at tt take 39.9 s of analysis
+against 28.2 s with the core's schematic, with the same 5931 and 5941 time
+points (copies of commit c581577 starting from an operating point). `make
+extract` therefore merges the fingers of each schematic instance back into
+one device with its ng and the summed junction areas of its fingers
+(scripts/merge_fingers.py), keeps every capacitor that Magic extracted, and
+signoff/shemon.toml simulates that netlist (its [[cell]] key extracted),
+which signoff checks against the schematic and against Magic's capacitance.
+The kit draws mismatch once for each instance, so the merged netlist draws it
+as the schematic does, where the fingers each had a draw before. Fingers that
+the schematic does not hold in that number (the mirror's edge dummies) are
+kept as extracted. core_dc at tt gave 0.06269 % with the merged core against
+0.06261 % with Magic's netlist, and trip_dc at tt 121.02 mA with both, in
+36.4 s against 48.6 s of analysis. The blocks' own configurations
+(sense_core.toml and sense_mirror.toml) keep Magic's netlist.
+
+7.3 Second-order integration, not adopted
+-----------------------------------------
+
+Second-order integration runs the channel benches two to four times faster
+(section 6.1), and the question was whether it runs through every sample. It
+does not. trip_dc at ff_cold with its 30 samples, started from an operating
+point with method=gear maxord=2 (a copy of commit c581577), stopped with
+'timestep too small' in 7 of 30 samples: 6 at the FAULT edge (118 to 136 us)
+and one at 71 us, where the gate hold latch sets. Changing one setting at a
+time on the same 30 samples moved the failures without removing them:
+abstol=1e-12 gave 9 failures, cshunt=1e-16 12, pivrel=0.1 8 and a 50 ns
+maximum step 4. On single failing samples itl4=200, trtol=1, newtrunc and
+KLU changed nothing, and a 16 ns step near the trip did not help. trap
+stopped in the soft start. Every run that stopped did so with the step cut
+to 1.25e-19 s at node vin, which is where the step reaches ngspice's
+minimum, not where the first Newton failure was. A public copy of ngspice's
+source (not necessarily the version installed here) evaluates OSDI devices
+at the last Newton iterate, with no predictor of their own, so a step retried
+after a rejection starts from the rejected solution, which may explain why a
+run that fails once at a latch edge never recovers. First-order Gear has run
+through every sample of every sign-off since release 2, so it stays.
+
+7.4 Other trials
+----------------
+
+* An operating point at t = 0 with VIN and DVDD up and EN low instead of the
+  power-up saves about a quarter of a trip_dc run, but the whole channel's
+  operating point needs gmin stepping at tt, and with the merged netlists it
+  failed at tt altogether (gmin and source stepping, then the transient
+  operating point). Every channel bench keeps the power-up from 0 V with uic.
+  On commit 8426167 the operating point of trip_dc at tt, with every node
+  set (.nodeset) to its value at 11.9 us of the power-up, still failed Newton,
+  gmin and source stepping, and only the transient operating point converged.
+  With rshunt=1e9 instead of 1e12 it converged at once, which shows nodes held
+  by leakage alone. A 1 nS path from every node to VSS is a change of the
+  circuit for the whole run, so it was not taken.
+* A step-limit window opened by the comparator's own input (while VIN - CMP
+  is above 0.3 V, which happens a few mA below the trip) instead of a fixed
+  window from 112 mA, in trip_dc and both windows of test_trip. At tt it
+  gave the same figures (trip_dc 120.86 mA, test_trip 2.0135 mA) with 4133
+  time points against 4855 in trip_dc, but one `signoff sim` run at tt took
+  28.2 s against 29.5 s for trip_dc and 269 s against 278 s for test_trip,
+  because the 19 ns steps of the window converge in one or two iterations.
+  Not kept.
+* A VIN ramp of 2 us instead of 10 us gave 8653 time points against 8112.
+* channel steps at most 0.1 us instead of 50 ns. Its six runs (every corner
+  and the supply crossing) ran through with no failed check, and the peak
+  current of the short while on at tt was 2704 mA, as with 50 ns steps on
+  commit c581577.
+* sense_dc, trip_dc and sense_pin step at most 0.25 us instead of 0.1 us,
+  which leaves the settling after each load step and the gate hold at the
+  end of the soft start to the truncation-error control; trip_dc keeps its
+  19 ns window from 112 mA on. sense_dc ran through at every corner and 30
+  samples at tt, with 3650 time points at tt against 4663, an INL of
+  0.0037 % against 0.0030 % and a gain error of 0.0521 % against 0.0531 %.
+  trip_dc ran through at tt and ff_cold with 30 samples each (118.8 to
+  124.1 mA), and sense_pin at every corner (worst -0.358 % at ff_hot).
+* test_trip's step limit on its load ramp ends when FAULT rises, where it ran
+  on to 480 us before. At tt and ff_cold it gave 1.91 and -3.06 mA.
+* The drawn blocks' own sign-offs run beside the channel's in .ci/run.
+
+signoff starts a configuration's runs in the order of its rows, so the
+lock's rows come first, and channel and test_trip, the longest runs, start
+after every run of sense_dc and trip_dc has started. Their time is the tail
+of the run. In the sign-off of commit ef2b8dc the runs of the spec check
+added up to 23.9 minutes over 8 cores and the check took 27.7, with channel
+at 277 s a run and test_trip at 264 s starting last. The channel bench was
+therefore split. channel.sp keeps the main sequence (turn-on, sense, trip,
+latched off, restart), which the specification's channel rows describe.
+channel_supplies.sp runs VIN first, DVDD first and the DVDD loss, and
+channel_shorts.sp the turn-on into a short and the short while on, each with
+rows of the project's own at every corner and at the supply crossing
+(signoff/shemon.toml), with the measurements and checks of each sequence
+unchanged (scripts/measure.py). One `signoff sim` of the three benches at
+every corner and the crossing, eight runs at once, ran through with no failed
+check and the same figures as before the split (2704.1 mA peak of the short
+while on at tt), and took 67, 123 and 80 s a run on average.
+
+7.5 ngspice's overrun in test_trip
+----------------------------------
+
+test_trip, the only deck with XSPICE devices (the sequencer through d_cosim),
+aborted at its first time step with 'corrupted size vs. prev_size' once the
+step limit of both trip benches became one subcircuit, and so did the same
+deck with the earlier top-level limit sources, while the deck with no limit
+ran. valgrind on a 0.2 us run of the deck shows four invalid writes of 8
+bytes by memmove, at 0, 8, 16 and 24 bytes past the end of a 44,408-byte
+block that ngspice allocates with calloc (16 bytes longer with two more
+nodes, so one double per node), with or without the limit sources. A trip_dc
+deck of the same netlist shows none. The 32 bytes overwrite the header of the
+next heap chunk, and whether ngspice aborts depends on what that chunk is.
+That may be why the abort came and went with the deck's text here, and with
+the run folder's name and the pause at the FAULT edge in earlier releases
+(section 2.15). The Makefile and .ci/run set glibc.malloc.mmap_threshold to 32 kB
+(GLIBC_TUNABLES), so that the array is given pages of its own and the
+overrun lands in the unused tail of the last one. The three decks that had
+aborted then ran through. The fault is ngspice's and is not mended here.
+
+7.6 Result
+----------
+
+`.ci/run` on a clean clone with an empty HOME, with nothing else running on
+this 8-core machine, ended SIGNOFF PASS for all three configurations in each
+of the runs below. Every row, corner, sample and fault of release 3 is still
+run, and the drawn mirror's configuration and the rows of the split channel
+benches were added.
+
+========  ==========================  ===========  ========  ==========
+Commit    Benches                     .ci/run (s)  Spec (s)  Faults (s)
+========  ==========================  ===========  ========  ==========
+ef2b8dc   channel in one bench        1769         1659      80
+c5443ef   channel in three benches    1560         1474      59
+869f62e   as c5443ef                  1207         1118      62
+========  ==========================  ===========  ========  ==========
+
+The last two commits run the same benches and netlists, yet their runs took
+1560 and 1207 s, and each trip_dc run 31.7 s against 24.4 s on average. The
+machine's speed moves by about a quarter from run to run. An earlier
+`.ci/run` of commit 0826327 took 2819 s, with trip_dc at 50 to 59 s a run
+(it ended SIGNOFF FAIL on test_dwell_rule, section 5.5), and what else ran
+on the machine then was not recorded. The best time reached is 1207 s (20.1 minutes), within the 30
+minutes that releases 4 to 6 share but 7 s over the 20 minutes that release
+4 aims at, and at the slower speed of the run before it is 26 minutes. The
+20 minutes are therefore not met, and stay open in signoff/pending.
+
+The run folders of the sign-off of c5443ef give each run's time from its
+files' times. The ngspice runs of the spec check add up to 11,059 s: trip_dc
+4759 s in 150 runs, sense_dc 2859 s in 105, test_trip 1364 s in 5 (273 s
+each), the three channel benches 1538 s in 18 (at most 128 s each) and 539 s
+for the rest. On 8 cores that is 23.0 minutes at the least, against the 24.6
+minutes that the check took. In the run of 869f62e the same runs added up to
+8297 s, 17.3 minutes over 8 cores, against 18.6 minutes for the check. In the record of section 7.1, 23 s of the 28 s
+of a sense_dc run and 23 s of the 33 s of a trip_dc run go to the power-up
+and the soft start, which every run repeats before its figure can be
+measured, so about half of the sign-off's ngspice time is spent there. The
+points of those phases crowd at the circuit's own edges (accepted time
+points of trip_dc at tt, one `signoff sim` run of commit 8426167): the first
+3 us of the VIN ramp (755 points), the EN edge (485 points within 0.1 us, at
+steps down to 2 ps), the end of the soft start (236) and the gate hold latch
+(425 within 2 us), where first-order Gear at reltol=1e-4 takes steps of
+nanoseconds and less. On 2 cores the spec check's runs alone would take about
+92 minutes (11,059 s over 2 cores), and with the faults and the set-up the
+run would come close to the 120 minutes at which CI stops.
+
+To meet the 20 minutes at the machine's slower speed, the spec check would
+have to take about 16 minutes instead of 24.6, so about a third less ngspice
+time, since the tail is now short. At its faster speed a few percent would
+do, which is no margin for a sign-off. The two ways found here to step those
+edges faster, second-order integration (section 7.3) and an operating point
+in place of the power-up (section 7.4), fail in some samples or need a change
+of the circuit, and no tolerance may be eased for speed. What is left is the
+edges themselves. A level shifter, a NAND and a latch that switch within
+nanoseconds are what the chip does, and slowing them in the circuit would
+have to be judged against the test dwell and the trip response that they
+serve. That work was not started.
+

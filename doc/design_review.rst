@@ -22,8 +22,8 @@ D3     Turn-on trips the latch. Soft start by a   channel (inrush figure, 70 mA 
        2.5 uA gate sink and 10 pF Miller cap.
 D4     Latch state undefined at the start.        every bench; GATE checks in measure.py,   Replaced by D14. No bench holds the latch with .ic or
        Real EN edges and GATE checked.            tests/test_measure.py                     .nodeset any more.
-D5     Power-up with DVDD absent. Keeper on       channel cases vin_first and dvdd_first    Met where channel runs through (results table).
-       each level_up output, latch skewed to
+D5     Power-up with DVDD absent. Keeper on       channel_supplies cases vin_first and      Met where channel_supplies runs through (results table).
+       each level_up output, latch skewed to      dvdd_first
        reset, FAULT flag that needs VIN.
 D6     One-sided test-mode quantisation.          test_trip_match                           See the results table.
        Report (k - 1/2) x 5 mA.
@@ -55,9 +55,9 @@ D13    Transients stop at the trip edge with      every row measured at every co
 D14    A bench's start depends on the operating   every bench at ss_cold and over the       Met. Every bench ramps VIN with EN low, raises EN with at
        point. Benches start from EN low and a     samples                                   most 70 mA of load, and then moves to what it measures.
        real EN edge.
-D15    A hard short on VOUT while on pulls GATE   channel case short_on                     Gate hold NMOS after the soft start (design notes 2.10).
+D15    A hard short on VOUT while on pulls GATE   channel_shorts case short_on              Gate hold NMOS after the soft start (design notes 2.10).
        below VSS through the Miller capacitor.                                              Met at every corner.
-D16    Losing DVDD leaves the switch on.          channel case dvdd_loss                    DVDD detector forces every level_up output low (design
+D16    Losing DVDD leaves the switch on.          channel_supplies case dvdd_loss           DVDD detector forces every level_up output low (design
                                                                                             notes 2.11). Met at every corner.
 D17    Loop stability in the soft start not       loop_phase_margin, loop_gain_margin       Met. Compensation raised to 7.9 pF (design notes 2.9).
        shown. sense_loop also opens the loop      (points on, sat_20ma, sat_30ma,
@@ -134,4 +134,32 @@ D25    A search with EN low never trips, because  datasheet, section 7          
        with ERROR.
 D26    The state after a search (S4).             sequencer_tb (TEST and CODE 0 at DONE,    Met. test_trip cycles EN after DONE and trips again on the
                                                   RESULT held); test_trip                   load ramp at every corner.
+=====  =========================================  ========================================  ===========================================================
+
+5 Review of releases 2 to 4
+===========================
+
+Releases 2 and 3 were reviewed by running the drawn core with wire resistance
+extracted and by rerunning benches with one setting changed. D27 and D28 come
+from that review, D31 and D32 from the review of the plan for releases 4 to 6.
+
+=====  =========================================  ========================================  ===========================================================
+Item   Failing case and fix                       Shown by                                  Status
+=====  =========================================  ========================================  ===========================================================
+D27    The drawn core put tens of ohms into the   make review-rc (core_dc at every corner   Met. -0.35 to -0.81 % with resistance extracted, against
+       replica's Vds (-34 % gain at tt with       with parasitics = "rc"), recorded in      -27.6 to -40.4 % before the redraw (design notes, section
+       resistance extracted). Wide straps with    the design notes, the README and the      4). The 0.5 % aimed at is missed at tt, ff_cold and ff_hot.
+       via arrays on every column, pins at the    datasheet
+       replica row, Kelvin lines to the OTA.
+D28    Every transient ran first-order Gear,      make review-d28 (trip_step and the        Recorded. No ringing over 1 mV that first-order Gear hid,
+       which damps ringing.                       channel's main sequence at tt and         on 12 nominal runs (design notes, section 6.1).
+                                                  ff_cold with gear2 and trap)              Second-order integration stopped at regenerative edges in
+                                                                                            7 to 12 of 30 ff_cold samples of trip_dc, so the sign-off
+                                                                                            keeps first-order Gear (design notes, section 7).
+D31    The 30-minute sign-off was spent by        make profile (design notes, section 7);   Open. .ci/run took 20.1 minutes on commit 869f62e and 26.0
+       release 4. Release 4 at most 20 minutes.   the CI time                               on c5443ef with the same benches, within 30 but not 20
+                                                                                            (signoff/pending, design notes, section 7.6).
+D32    A fault that patches only a drawn block's  faults check of signoff/shemon.toml       Met where the faults check passes. sense_mirror_nine_units
+       schematic changes nothing once the block                                             patches the layout script and the schematic, with build =
+       is simulated extracted.                                                              "make extract".
 =====  =========================================  ========================================  ===========================================================

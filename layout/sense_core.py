@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -37,6 +38,10 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 M3_PIN    = (30, 2)
 M3_TEXT   = (30, 25)
+M2_PIN    = (10, 2)
+M2_TEXT   = (10, 25)
+TM1_PIN   = (126, 2)
+TM1_TEXT  = (126, 25)
 
 # ------------------------------------------------------------------------------
 # Row geometry
@@ -56,6 +61,35 @@ VIA         = 0.19
 TRUNK       = 0.4
 TRUNK_PITCH = 1.0
 
+# ------------------------------------------------------------------------------
+# Strap stack over the replica row
+# ------------------------------------------------------------------------------
+# Every diffusion column of the row carries two fingers, 0.9 mA in a 2.7 A
+# short on VOUT (24 mA in the core). The process specification's limits for
+# 11 years at 105 C are 0.3 mA a contact, 0.4 mA a cut of Via1 to Via4,
+# 1.4 mA a TopVia1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1.
+# A column has 7 contacts, 14 cuts of every via level on its path, 0.64 um
+# stripes on three metals, and each TopMetal1 strap and the DRN tab carry
+# the whole 24 mA alone (2.9 um and wider).
+STRAP_M1    = 0.62     # two Via1 columns on every diffusion column
+STRIPE      = 0.64     # Metal2 to Metal4 stripe over a column
+VIA_OFFSET  = 0.205    # via columns 0.22 apart in a stripe
+VIA_PITCH   = 0.48     # rows 0.29 apart, the array space of V1.b1 and Vn.b1
+VIA_END     = 0.05
+TOP_VIA     = 0.42
+TOP_PITCH   = 0.84
+TOP_ENCLOSE = 0.42     # TopMetal1 around TopVia1
+SRC_ZONE    = 10.0     # source sheets below the row
+DRN_ZONE    = 2.5      # drain stripes above the row
+STRAP_SPLIT = 1.25     # Metal5 straps meet under the row's middle
+M5_GAP      = 0.6      # M5.f, straps wider than 5 um
+SHEET_GAP   = 0.24
+TM1_GAP     = 1.7      # TopMetal1 space is 1.64
+VS_BAR      = 2.0
+VS_GAP      = 0.6
+TAB         = 2.5      # DRN pin tab beyond the drain strap
+LIFT        = 1.0      # gate bar raised for two more Via1 rows on every column
+
 
 # ==============================================================================
 # PCell helper, run by KLayout's Python
@@ -74,7 +108,7 @@ def make_pcell(name, params, out):
     layout.write(out)
 
 
-def render(gds, png):
+def render(gds, png, size=(900, 1300)):
     import pya
 
     view = pya.LayoutView()
@@ -84,7 +118,7 @@ def render(gds, png):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 1300)
+    view.save_image(png, *size)
 
 
 # ==============================================================================
@@ -100,12 +134,13 @@ def compensation_size():
 
 
 class Core:
-    def __init__(self, cache):
+    def __init__(self, cache, name="sense_core"):
         import gdstk
         self.gdstk = gdstk
         self.cache = cache
-        self.cell = gdstk.Cell("sense_core")
+        self.cell = gdstk.Cell(name)
         self.exports = []          # (net, y, layer, x_left_of_row)
+        self.columns = []          # (net, x) of strapped diffusion columns
         self.trunk_x = {}
 
     # --------------------------------------------------------------------------
@@ -139,8 +174,14 @@ class Core:
     # Row of fingers
     # --------------------------------------------------------------------------
     def row(self, kind, width, length, segments, x, y, tracks, top=None,
-            bottom=None, tap=None):
-        """Segments of shared-diffusion fingers, with the net of every column and gate."""
+            bottom=None, tap=None, strapped=(), lift=0.0):
+        """Segments of shared-diffusion fingers, with the net of every column and gate.
+
+        Columns of a strapped net get wide Metal1 and are listed in
+        self.columns for their via stack; their bars and taps are not routed
+        to the channel. Lift moves the top gate bar up, so that strapped
+        columns reach past the diffusion for more Via1 cuts.
+        """
         pitch = length + 0.38
         left = x
         for columns, gates in segments:
@@ -154,6 +195,11 @@ class Core:
             for index, net in enumerate(columns):
                 centre = x + 0.15 + index * pitch
                 low = y - BAR_HIGH if net == bottom else y
+                if net in strapped:
+                    self.rect(METAL1, centre - STRAP_M1 / 2, low, centre + STRAP_M1 / 2,
+                              y + width + lift)
+                    self.columns.append((net, centre))
+                    continue
                 self.rect(METAL1, centre - COLUMN_M1 / 2, low, centre + COLUMN_M1 / 2, y + width)
                 if net != bottom:
                     self.square(VIA1, centre, y + tracks[net], VIA)
@@ -161,8 +207,8 @@ class Core:
             for index, net in enumerate(gates):
                 x0 = x + 0.34 + index * pitch
                 if net == top:
-                    self.rect(GATPOLY, x0, y + width, x0 + length, y + width + POLY_REACH)
-                    self.poly_contacts(x0, length, y + width + CONTACT_LOW)
+                    self.rect(GATPOLY, x0, y + width, x0 + length, y + width + lift + POLY_REACH)
+                    self.poly_contacts(x0, length, y + width + lift + CONTACT_LOW)
                 elif net == bottom:
                     self.rect(GATPOLY, x0, y - POLY_REACH, x0 + length, y)
                     self.poly_contacts(x0, length, y - CONTACT_LOW - CONTACT)
@@ -175,13 +221,16 @@ class Core:
             self.rect(METAL2, left, y + offset - TRACK / 2, right, y + offset + TRACK / 2)
             self.exports.append((net, y + offset, METAL2, left))
         if top:
-            self.rect(METAL1, left, y + width + BAR_LOW, right, y + width + BAR_HIGH)
-            self.exports.append((top, y + width + (BAR_LOW + BAR_HIGH) / 2, METAL1, left))
+            self.rect(METAL1, left, y + width + lift + BAR_LOW, right, y + width + lift + BAR_HIGH)
+            if top not in strapped:
+                self.exports.append((top, y + width + lift + (BAR_LOW + BAR_HIGH) / 2, METAL1, left))
         if bottom and bottom != tap:
             self.rect(METAL1, left, y - BAR_HIGH, right, y - BAR_LOW)
-            self.exports.append((bottom, y - (BAR_LOW + BAR_HIGH) / 2, METAL1, left))
+            if bottom not in strapped:
+                self.exports.append((bottom, y - (BAR_LOW + BAR_HIGH) / 2, METAL1, left))
         if tap:
-            self.tap(kind, left, right, y, tap, merged=(bottom == tap))
+            self.tap(kind, left, right, y, tap, merged=(bottom == tap),
+                     routed=(tap not in strapped))
         return right
 
     def poly_contacts(self, x0, length, y0):
@@ -192,7 +241,7 @@ class Core:
             cx = start + k * 0.36
             self.rect(CONT, cx, y0, cx + CONTACT, y0 + CONTACT)
 
-    def tap(self, kind, left, right, y, net, merged):
+    def tap(self, kind, left, right, y, net, merged, routed=True):
         """Well or substrate tie strip under a row, with its Metal1."""
         low, high = y - TAP_HIGH, y - TAP_LOW
         self.rect(ACTIV, left, low, right, high)
@@ -207,7 +256,45 @@ class Core:
             self.rect(METAL1, left, centre - 0.15, right, y - BAR_LOW)
         else:
             self.rect(METAL1, left, centre - 0.15, right, centre + 0.15)
-        self.exports.append((net, centre, METAL1, left))
+        if routed:
+            self.exports.append((net, centre, METAL1, left))
+
+    # --------------------------------------------------------------------------
+    # Via arrays and straps
+    # --------------------------------------------------------------------------
+    def via_pair(self, layer, centre, low, high):
+        """Two via columns between low and high, on rows shared by every stripe."""
+        row = math.ceil((low + VIA_END) / VIA_PITCH - 1e-6)
+        while row * VIA_PITCH + VIA + VIA_END <= high + 1e-6:
+            bottom = row * VIA_PITCH
+            for side in (-VIA_OFFSET, VIA_OFFSET):
+                self.rect(layer, centre + side - VIA / 2, bottom, centre + side + VIA / 2, bottom + VIA)
+            row += 1
+
+    def stripe(self, centre, low, high, layers=(METAL2, METAL3, METAL4)):
+        """Column stripe on several metals, joined along its whole length."""
+        cuts = {METAL3: VIA2, METAL4: VIA3, METAL5: VIA4}
+        for index, layer in enumerate(layers):
+            self.rect(layer, centre - STRIPE / 2, low, centre + STRIPE / 2, high)
+            if index:
+                self.via_pair(cuts[layer], centre, low, high)
+
+    def top_vias(self, x0, y0, x1, y1):
+        """TopVia1 array joining a Metal5 strap to the TopMetal1 strap over it."""
+        low = x0 + TOP_ENCLOSE
+        columns = int((x1 - TOP_ENCLOSE - low - TOP_VIA) // TOP_PITCH) + 1
+        rows = int((y1 - TOP_ENCLOSE - (y0 + TOP_ENCLOSE) - TOP_VIA) // TOP_PITCH) + 1
+        start_x = low + (x1 - TOP_ENCLOSE - low - TOP_VIA - (columns - 1) * TOP_PITCH) / 2
+        start_y = y0 + TOP_ENCLOSE
+        for i in range(columns):
+            for j in range(rows):
+                cx = round(start_x + i * TOP_PITCH, 2)
+                cy = start_y + j * TOP_PITCH
+                self.rect(TOPVIA1, cx, cy, cx + TOP_VIA, cy + TOP_VIA)
+
+    def pin(self, layer, text, label, x0, y0, x1, y1, at):
+        self.rect(layer, x0, y0, x1, y1)
+        self.cell.add(self.gdstk.Label(label, at, layer=text[0], texttype=text[1]))
 
     # --------------------------------------------------------------------------
     # Trunks in the routing channel
@@ -254,6 +341,14 @@ class Core:
         (x0, y0), (x1, y1) = box
         self.rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
+    def write(self, out):
+        library = self.gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(out))
+        (xa, ya), (xb, yb) = self.cell.bounding_box()
+        print(f"{self.cell.name}: {xb - xa:.1f} x {yb - ya:.1f} um -> {out}")
+
 
 # ==============================================================================
 # Floorplan
@@ -267,15 +362,13 @@ def interleave(pattern, drains, source):
 
 
 def build(out):
-    import gdstk
-
     cache = out.parent / "pcells"
     cache.mkdir(parents=True, exist_ok=True)
     core = Core(cache)
 
-    nets = ["VSS", "VIN", "SRC", "GATE", "DRN", "VS", "SNS", "MCG", "OUT", "IB",
+    nets = ["VSS", "VIN", "GATE", "DRN", "VS", "SNS", "MCG", "OUT", "IB",
             "NB", "PC", "TAIL", "FOLDP", "FOLDN", "MIRC", "MIRP", "MIRN"]
-    ports = {"VIN": "VIN", "VSS": "VSS", "SRC": "SRC", "DRN": "DRN", "GATE": "GATE",
+    ports = {"VIN": "VIN", "VSS": "VSS", "GATE": "GATE",
              "SNS": "SNS", "IB": "IOTA", "OUT": "OTAOUT", "MCG": "MCG"}
     x = len(nets) * TRUNK_PITCH + 3.0
     y = 2.0
@@ -337,9 +430,6 @@ def build(out):
     core.row("p", 4, 8, [(["PC", "VIN"], ["PC"])], x, y,
              {"PC": 2.0}, top="PC", bottom="VIN", tap="VIN")
     advance(4)
-    core.row("p", 5, 0.5, [(["VS", "SNS", "VS"], ["MCG", "MCG"])], x, y,
-             {"VS": 1.5, "SNS": 3.5}, top="MCG", tap="VIN")
-    advance(5)
     boxes["pmos"] = ((x, start - TAP_HIGH), (right, y - ROW_GAP - TAP_HIGH + POLY_REACH))
 
     # --------------------------------------------------------------------------
@@ -347,15 +437,103 @@ def build(out):
     # --------------------------------------------------------------------------
     # The row has 27 drain-sharing pairs. The replica holds pairs 4, 13 and 22,
     # so its centroid is the row's centre. Two dummies tied to SRC close each end.
-    y += 4.0
-    start = y
     pattern = ["R" if k in (4, 13, 22) else "M" for k in range(27)]
     columns = ["SRC", "SRC"] + interleave(pattern, {"R": "VS", "M": "DRN"}, "SRC") + ["SRC", "SRC"]
     gates = ["SRC", "SRC"] + ["GATE"] * 54 + ["SRC", "SRC"]
-    right = core.row("p", 2.5, 0.5, [(columns, gates)], x, y,
-                     {"DRN": 0.75, "VS": 1.75}, top="GATE", bottom="SRC", tap="SRC")
-    advance(2.5)
-    boxes["switch"] = ((x, start - TAP_HIGH), (right, y - ROW_GAP - TAP_HIGH + POLY_REACH))
+
+    src_low = y - 1.0
+    row_y = src_low + SRC_ZONE
+    split = row_y + STRAP_SPLIT
+    drn_high = row_y + 2.5 + DRN_ZONE
+    right = core.row("p", 2.5, 0.5, [(columns, gates)], x, row_y, {},
+                     top="GATE", bottom="SRC", tap="SRC", strapped={"SRC", "DRN", "VS"},
+                     lift=LIFT)
+    boxes["switch"] = ((x, row_y - TAP_HIGH), (right, row_y + 2.5 + LIFT + POLY_REACH))
+    lanes = [column for _, column in core.columns]
+    replica = [column for net, column in core.columns if net == "VS"]
+    centre = replica[len(replica) // 2]
+    left_edge, right_edge = x - 0.5, right + 0.5
+
+    # Every column: Via1 pairs over the diffusion, then stripes on Metal2 to
+    # Metal4. SRC stripes end in the source sheets below the row, DRN stripes
+    # run up to the drain strap, and VS stripes pass it to bars of their own.
+    vs_low = drn_high + VS_GAP
+    vs_high = vs_low + VS_BAR
+    for net, column in core.columns:
+        core.via_pair(VIA1, column, row_y, row_y + 2.5 + LIFT)
+        if net == "SRC":
+            core.stripe(column, src_low, row_y + 2.5 + LIFT)
+            core.via_pair(VIA4, column, src_low, split - M5_GAP / 2)
+        elif net == "DRN":
+            core.stripe(column, row_y, drn_high)
+            core.via_pair(VIA4, column, split + M5_GAP / 2, drn_high)
+        else:
+            core.stripe(column, row_y, vs_high)
+
+    # Source sheets on Metal2 to Metal5 under the whole row. The bottom bar
+    # and the tap Metal1 give the source columns a second set of Via1 cuts.
+    sheet_high = row_y - SHEET_GAP
+    for layer in (METAL2, METAL3, METAL4):
+        core.rect(layer, left_edge, src_low, right_edge, sheet_high)
+    for lane in lanes:
+        if lanes[0] < lane < lanes[-1]:
+            core.via_pair(VIA1, lane, row_y - TAP_HIGH + 0.15, row_y - BAR_LOW)
+        for cut in (VIA2, VIA3, VIA4):
+            core.via_pair(cut, lane, src_low, sheet_high)
+
+    # Metal5 and TopMetal1 straps of SRC and DRN
+    core.rect(METAL5, left_edge, src_low, right_edge, split - M5_GAP / 2)
+    core.rect(METAL5, left_edge, split + M5_GAP / 2, right_edge, drn_high)
+    src_top = split - TM1_GAP / 2
+    drn_bottom = split + TM1_GAP / 2
+    for low, high in [(src_low, src_top), (drn_bottom, drn_high)]:
+        core.rect(TOPMETAL1, left_edge, low, right_edge, high)
+        core.top_vias(left_edge, low, right_edge, high)
+
+    # SRC pin on the Metal2 sheet under the replica's middle column
+    pin_y = sheet_high - 0.6
+    core.pin(M2_PIN, M2_TEXT, "SRC", centre - 0.5, pin_y - 0.3, centre + 0.5, pin_y + 0.3,
+             (centre, pin_y))
+
+    # The DRN pin ends a tab off the drain strap's left end. The OTA's + input
+    # is taken from the tab's end through one TopVia1, so no drain current
+    # runs in its line.
+    tab_end = left_edge - TAB
+    sense = (drn_bottom + drn_high) / 2
+    via_x = tab_end + TOP_ENCLOSE + TOP_VIA / 2
+    core.rect(TOPMETAL1, tab_end, drn_bottom, left_edge, drn_high)
+    core.square(TOPVIA1, via_x, sense, TOP_VIA)
+    core.rect(METAL5, via_x - 0.5, sense - 0.5, via_x + 0.5, sense + 0.5)
+    core.exports.append(("DRN", sense, METAL5, via_x))
+    core.pin(TM1_PIN, TM1_TEXT, "DRN", tab_end, drn_bottom, tab_end + 1.0, drn_high,
+             (via_x, sense))
+
+    # VS bars over the drain strap join the replica's drain columns. MC's
+    # source stripes and the OTA's - input meet the bars at the middle column
+    # on wires of their own.
+    pitch = 0.5 + 0.38
+    bar_left = min(replica[0], centre - pitch) - STRIPE / 2
+    bar_right = max(replica[-1], centre + pitch) + STRIPE / 2
+    for layer in (METAL2, METAL3, METAL4):
+        core.rect(layer, bar_left, vs_low, bar_right, vs_high)
+    vs_sense = (vs_low + vs_high) / 2
+    core.via_pair(VIA4, centre, vs_sense - 0.5, vs_sense + 0.5)
+    core.rect(METAL5, centre - 0.5, vs_sense - 0.5, centre + 0.5, vs_sense + 0.5)
+    core.exports.append(("VS", vs_sense, METAL5, centre))
+
+    # --------------------------------------------------------------------------
+    # MC over the replica's middle drain column, its sources strapped down
+    # --------------------------------------------------------------------------
+    mc_x = centre - 0.15 - pitch
+    mc_y = vs_high + 3.0
+    core.columns.clear()
+    core.row("p", 5, 0.5, [(["VS", "SNS", "VS"], ["MCG", "MCG"])], mc_x, mc_y,
+             {"SNS": 3.8}, top="MCG", tap="VIN", strapped={"VS"})
+    for _, column in core.columns:
+        core.via_pair(VIA1, column, mc_y, mc_y + 2.6)
+        core.stripe(column, vs_low, mc_y + 2.6)
+    boxes["mc"] = ((mc_x, mc_y - TAP_HIGH), (mc_x + 2 * pitch + 0.3, mc_y + 5 + POLY_REACH))
+    y = mc_y + 5 + POLY_REACH
 
     # --------------------------------------------------------------------------
     # Compensation capacitor, VIN plate on Metal5
@@ -379,12 +557,7 @@ def build(out):
 
     core.trunks(nets, ports, 1.0)
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(core.cell)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (xa, ya), (xb, yb) = core.cell.bounding_box()
-    print(f"sense_core: {xb - xa:.1f} x {yb - ya:.1f} um -> {out}")
+    core.write(out)
 
 
 def main():

@@ -215,6 +215,7 @@ def margins(frequency, gain):
 
 FULL_SCALE_UA = 150.0
 GATE_ON_MAX = 0.5
+TURN_ON_LOAD = 0.070
 US = 1e-6
 
 
@@ -307,11 +308,105 @@ def sense_dc(folder):
 
 
 # ------------------------------------------------------------------------------
-# Trip
+# Sense gain at the ends of the ISENSE range
 # ------------------------------------------------------------------------------
 
-TURN_ON_LOAD = 0.070
+PIN_LOW = 0.9
+PIN_BELOW_VIN = 0.5
+PIN_TOLERANCE = 0.010
+PIN_LOADS_MA = (100, 150)
+PIN_GATE_MAX = 0.1
+PIN_AVERAGE = 1.5 * US
 
+
+def holds(time, first, second, tolerance=1e-7):
+    """(start, stop) of each interval over which both signals hold still."""
+    edges = []
+    for value in (first, second):
+        runs = plateaus(time, value, tolerance)
+        edges += [edge for start, stop, _ in runs for edge in (start, stop)]
+    edges = sorted(set(edges))
+    intervals = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.ptp(first[inside]) <= tolerance and np.ptp(second[inside]) <= tolerance:
+            intervals.append((start, stop))
+    return intervals
+
+
+def pin_end(pin, vin):
+    """'low' or 'high' for a pin voltage at one end of its range, else None."""
+    if abs(pin - PIN_LOW) <= PIN_TOLERANCE:
+        return "low"
+    if abs(pin - (vin - PIN_BELOW_VIN)) <= PIN_TOLERANCE:
+        return "high"
+    return None
+
+
+def worst_error(errors):
+    """Name and value of the error farthest from 0, either sign."""
+    if not errors:
+        raise MeasureError("no sense points")
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
+def sense_pin(folder):
+    data = read_raw(folder / "sense_pin.raw")
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    adc = vector(data, "v(adc)")
+    pin = vector(data, "v(isense)")
+    vin = vector(data, "v(vin)")
+    sense = -vector(data, "i(vadc)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+
+    settled = crossing(time, gate, PIN_GATE_MAX, rising=False)
+    turn_on_load = float(np.max(window(time, load, 0, settled)))
+    if turn_on_load > TURN_ON_LOAD + 1e-6:
+        raise MeasureError(f"{1e3 * turn_on_load:.1f} mA of load before the soft start ended")
+    move = load_leaves(time, load, float(load[0]))
+
+    errors = {}
+    pins = {}
+    for start, stop in holds(time, load, adc):
+        if stop <= move or stop - start < PIN_AVERAGE:
+            continue
+        begin = stop - PIN_AVERAGE
+        highest = float(np.max(window(time, gate, begin, stop)))
+        if highest >= PIN_GATE_MAX:
+            raise MeasureError(f"GATE at {highest:.3f} V between {begin / US:.2f} and {stop / US:.2f} us, "
+                               f"not below {PIN_GATE_MAX} V where the gain is measured")
+        level = average(time, load, begin, stop)
+        current = average(time, sense, begin, stop)
+        voltage = average(time, pin, begin, stop)
+        end = pin_end(voltage, average(time, vin, begin, stop))
+        load_ma = round(1e3 * level)
+        if load_ma not in PIN_LOADS_MA or abs(1e3 * level - load_ma) > 1e-3:
+            raise MeasureError(f"a hold at {1e3 * level:.3f} mA, not at {' or '.join(map(str, PIN_LOADS_MA))} mA")
+        if end is None:
+            raise MeasureError(f"ISENSE at {voltage:.4f} V at {load_ma} mA, at neither end of its range")
+        if current <= 0:
+            raise MeasureError(f"sense current {1e6 * current:.3f} uA at {load_ma} mA (reversed sign)")
+        name = f"{load_ma}ma_{end}"
+        if name in errors:
+            raise MeasureError(f"two holds at {load_ma} mA with the pin {end}")
+        errors[name] = 100.0 * (current / (level / 1000.0) - 1.0)
+        pins[name] = voltage
+    expected = {f"{load_ma}ma_{end}" for load_ma in PIN_LOADS_MA for end in ("low", "high")}
+    if set(errors) != expected:
+        raise MeasureError(f"points {', '.join(sorted(errors)) or 'none'} where "
+                           f"{', '.join(sorted(expected))} were expected")
+    figures = {"gain_error_pct": worst_error(errors)[1]}
+    figures.update({f"error_{name}_pct": value for name, value in errors.items()})
+    figures.update({f"pin_{name}_v": value for name, value in pins.items()})
+    figures["soft_start_end_us"] = settled / US
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Trip
+# ------------------------------------------------------------------------------
 
 def trip_dc(folder, dvdd):
     data = read_raw(folder / "trip_dc.raw")
@@ -527,8 +622,9 @@ def leakage(folder):
 # Drain-equalising loop
 # ------------------------------------------------------------------------------
 
-# Operating points of the loop testbench, in the order the deck runs them.
-LOOP_POINTS = ("on", "sat_20ma", "sat_30ma", "sat_90ma", "sat_100ma")
+# Saturated points of each iload run of the loop testbench, in mA, keyed by
+# the load of its 'on' point. The deck holds the same split.
+PLATEAU_LOADS = {10: (20, 30), 150: (90, 100)}
 SATURATED_VOUT = 2.0
 VOUT_TOLERANCE = 0.05
 HOLD_SHARE = 0.01
@@ -597,11 +693,35 @@ def worst_margins(points):
     return phase_point, gain_point
 
 
+def loop_points(folder):
+    """Points of one iload run: 'on' first, then its saturated points."""
+    load = float(np.real(vector(read_raw(folder / "loop_on_op.raw"), "v(lset)"))[0])
+    key = round(1e3 * load)
+    if key not in PLATEAU_LOADS or abs(1e3 * load - key) > 1e-3:
+        raise MeasureError(f"'on' point at {1e3 * load:g} mA, which has no saturated points "
+                           f"(expected one of {', '.join(f'{value} mA' for value in PLATEAU_LOADS)})")
+    return ["on"] + [f"sat_{plateau}ma" for plateau in PLATEAU_LOADS[key]], key
+
+
+def point_place(point, on_load_ma):
+    """(load in mA, 1 if saturated) of a loop point."""
+    if point == "on":
+        return on_load_ma, 0
+    return round(1e3 * plateau_load(point)), 1
+
+
 def sense_loop(folder):
-    points = {point: loop_point(folder, point) for point in LOOP_POINTS}
+    names, on_load_ma = loop_points(folder)
+    points = {point: loop_point(folder, point) for point in names}
     phase_point, gain_point = worst_margins(points)
+    phase_load, phase_saturated = point_place(phase_point, on_load_ma)
+    gain_load, gain_saturated = point_place(gain_point, on_load_ma)
     figures = {"phase_margin_deg": points[phase_point]["pm"],
-               "gain_margin_db": points[gain_point]["gm"]}
+               "phase_margin_load_ma": phase_load,
+               "phase_margin_saturated": phase_saturated,
+               "gain_margin_db": points[gain_point]["gm"],
+               "gain_margin_load_ma": gain_load,
+               "gain_margin_saturated": gain_saturated}
     for point, result in points.items():
         figures[f"pm_{point}_deg"] = result["pm"]
         figures[f"gm_{point}_db"] = result["gm"]
@@ -785,16 +905,24 @@ def dvdd_loss_case(folder, dvdd):
     return lost.results
 
 
-def channel(folder, dvdd):
-    figures = {}
-    figures.update(main_case(folder, dvdd))
-    figures.update(supply_order_cases(folder, dvdd))
-    figures.update(short_cases(folder, dvdd))
-    figures.update(dvdd_loss_case(folder, dvdd))
-    failed = sum(value for key, value in figures.items()
-                 if not key.endswith(("_ua", "_ma", "_v", "_us")))
-    figures["failed_checks"] = failed
+def with_failed_checks(figures):
+    """The figures and the count of their failed checks (every 0/1 figure without a unit)."""
+    figures = dict(figures)
+    figures["failed_checks"] = sum(value for key, value in figures.items()
+                                   if not key.endswith(("_ua", "_ma", "_v", "_us")))
     return figures
+
+
+def channel(folder, dvdd):
+    return with_failed_checks(main_case(folder, dvdd))
+
+
+def channel_supplies(folder, dvdd):
+    return with_failed_checks({**supply_order_cases(folder, dvdd), **dvdd_loss_case(folder, dvdd)})
+
+
+def channel_shorts(folder, dvdd):
+    return with_failed_checks(short_cases(folder, dvdd))
 
 
 # ------------------------------------------------------------------------------
@@ -803,6 +931,7 @@ def channel(folder, dvdd):
 
 BENCHES = {
     "sense_dc": lambda folder, dvdd: sense_dc(folder),
+    "sense_pin": lambda folder, dvdd: sense_pin(folder),
     "trip_dc": trip_dc,
     "trip_step": trip_step,
     "test_trip": test_trip,
@@ -810,6 +939,8 @@ BENCHES = {
     "switch_ron": lambda folder, dvdd: switch_ron(folder),
     "leakage": lambda folder, dvdd: leakage(folder),
     "channel": channel,
+    "channel_supplies": channel_supplies,
+    "channel_shorts": channel_shorts,
     "sense_loop": lambda folder, dvdd: sense_loop(folder),
 }
 

@@ -66,12 +66,4 @@ xprot ISENSE VIN XPR VSS sg13_hv_nmos w=20u l=1u ng=2   ; triode at low ISENSE, 
 xmcm XCM SNS VSS VSS sg13_hv_nmos w=24u l=8u ng=3   ; repeated unit
 xccm CMP NCAS XCM VSS sg13_hv_nmos w=48u l=4u ng=6   ; repeated unit, L 4u also takes the full CMP swing
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw_sns    SNS    VSS cparasitic c=50f   ; gate line across 21 units
-xcw_ncas   NCAS   VSS cparasitic c=30f   ; cascode gate line
-xcw_isense ISENSE VSS cparasitic c=30f   ; route to the pin
-xcw_cmp    CMP    VSS cparasitic c=20f   ; route to the comparator
-
 .ends sense_mirror

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_channel_cases.py  known answers for the short and DVDD-loss cases
+# test_channel_cases.py  known answers for the channel benches' cases
 # ==============================================================================
 
 import pathlib
@@ -153,3 +153,31 @@ def test_dvdd_loss_garbled_raw_fails(tmp_path):
     path.write_text(text[: len(text) // 3])
     with pytest.raises(measure.MeasureError):
         measure.dvdd_loss_case(tmp_path, DVDD)
+
+
+# ------------------------------------------------------------------------------
+# Failed checks of each channel bench
+# ------------------------------------------------------------------------------
+
+def test_failed_checks_count_flags_only():
+    figures = measure.with_failed_checks({"a_ok": 0, "b_bad": 1, "c_bad": 1, "peak_ma": 2704.0,
+                                          "gate_min_v": -0.12, "fault_us": 1.55, "sense_ua": 99.2})
+    assert figures["failed_checks"] == 2
+    assert figures["peak_ma"] == 2704.0
+
+
+def test_shorts_bench_counts_its_own_failures(tmp_path):
+    for name in ("good", "deep", "missed"):
+        (tmp_path / name).mkdir()
+    assert measure.channel_shorts(short_folder(tmp_path / "good"), DVDD)["failed_checks"] == 0
+    deep = measure.channel_shorts(short_folder(tmp_path / "deep", gate_dip=-1.2), DVDD)
+    assert deep["failed_checks"] == 1
+    missed = measure.channel_shorts(short_folder(tmp_path / "missed", fault_at=None), DVDD)
+    assert missed["failed_checks"] == 2
+
+
+def test_shorts_bench_without_its_raw_fails(tmp_path):
+    short_folder(tmp_path)
+    (tmp_path / "channel_short.raw").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.channel_shorts(tmp_path, DVDD)

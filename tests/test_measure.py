@@ -101,6 +101,64 @@ def test_gate_off_during_sweep_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Sense gain at the ends of the ISENSE range
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("source, errors, worst", [
+    ("sense_pin_worst_last.raw", make_cases.PIN_WORST_LAST, -2.0),
+    ("sense_pin_worst_first.raw", make_cases.PIN_WORST_FIRST, 2.0),
+])
+def test_pin_known_answer(tmp_path, source, errors, worst):
+    # the 5 uA overshoot at the start of every hold must not reach the figures
+    figures = measure.sense_pin(case_folder(tmp_path, source, "sense_pin.raw"))
+    assert figures["gain_error_pct"] == pytest.approx(worst, abs=1e-9)
+    for name, value in errors.items():
+        assert figures[f"error_{name}_pct"] == pytest.approx(value, abs=1e-9)
+    # the pin sits below its target by the 1 kohm drop of the error current
+    assert figures["pin_100ma_low_v"] == pytest.approx(0.9 - 0.1 * errors["100ma_low"] / 100, abs=1e-9)
+    assert figures["pin_150ma_high_v"] == pytest.approx(
+        make_cases.PIN_VIN - 0.5 - 0.15 * errors["150ma_high"] / 100, abs=1e-9)
+    assert figures["soft_start_end_us"] == pytest.approx(2 + 74 * (1 - 0.1 / 3.3), abs=1e-6)
+
+
+def test_pin_worst_either_sign():
+    assert measure.worst_error({"a": 1.5, "b": -2.5, "c": 2.0}) == ("b", -2.5)
+    assert measure.worst_error({"a": -1.5, "b": 2.5, "c": -2.0}) == ("b", 2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error({})
+
+
+@pytest.mark.parametrize("source, message", [
+    ("sense_pin_gate_high.raw", "GATE at 0.300 V"),
+    ("sense_pin_off_end.raw", "at neither end of its range"),
+    ("sense_pin_reversed.raw", "reversed sign"),
+    ("sense_pin_turn_on_load.raw", "100.0 mA of load before the soft start ended"),
+    ("sense_pin_short.raw", "were expected"),
+])
+def test_pin_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "sense_pin.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.sense_pin(folder)
+    result = run_cli("sense_pin", folder)
+    assert result.returncode == 1
+    assert "gain_error_pct" not in result.stdout
+
+
+def test_pin_garbled_and_missing_raw_fail(tmp_path):
+    assert run_cli("sense_pin", tmp_path).returncode == 1
+    text = (CASES / "sense_pin_worst_last.raw").read_text()
+    (tmp_path / "sense_pin.raw").write_text(text.replace("v(isense)", "v(other)"))
+    with pytest.raises(measure.MeasureError, match="not in the raw file"):
+        measure.sense_pin(tmp_path)
+    (tmp_path / "sense_pin.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(measure.MeasureError):
+        measure.sense_pin(tmp_path)
+    result = run_cli("sense_pin", tmp_path)
+    assert result.returncode == 1
+    assert "gain_error_pct" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
 # Trip detection
 # ------------------------------------------------------------------------------
 
@@ -340,9 +398,9 @@ def exact_margins(poles):
     return 180 + phase[unity], -20 * np.log10(np.abs(gain[crossover]))
 
 
-def operating(point, **changes):
+def operating(point, on_load, **changes):
     if point == "on":
-        values = {"v(vout)": 3.235, "v(gate)": 0.0, "v(lset)": 0.150, "vsat": -1.6, "i(vhold)": 0.0}
+        values = {"v(vout)": 3.235, "v(gate)": 0.0, "v(lset)": on_load, "vsat": -1.6, "i(vhold)": 0.0}
     else:
         values = {"v(vout)": 2.0, "v(gate)": 2.5, "v(lset)": measure.plateau_load(point),
                   "vsat": 1.1, "i(vhold)": 1e-6}
@@ -350,37 +408,46 @@ def operating(point, **changes):
     return values
 
 
-def loop_folder(folder, poles, changes=None):
-    for point in measure.LOOP_POINTS:
+def loop_folder(folder, poles, changes=None, on_load=None):
+    """Write every point of a case; the 'on' load follows the case's plateaus."""
+    if on_load is None:
+        on_load = 0.010 if "sat_20ma" in poles else 0.150
+    for point in poles:
         extra = (changes or {}).get(point, {})
         make_cases.write_loop(folder, point, three_pole(FREQUENCY, poles[point]), FREQUENCY,
-                              operating(point, **extra))
+                              operating(point, on_load, **extra))
     return folder
 
 
-# The phase margin is worst at one saturated point and the gain margin at
-# another, in both orders.
+# Each case's phase margin is worst at one point and its gain margin at
+# another, in both orders and in both iload runs.
+GOOD = (100, 1e8, 1e9)
+LOW_PHASE = (100, 1.2e6, 2e8)
+LOW_GAIN = (100, 3e6, 1.5e7)
+FAIR = (100, 3e6, 2e8)
 LOOP_CASES = {
-    "phase_at_20ma": {"on": (100, 1e8, 1e9), "sat_20ma": (100, 1.2e6, 2e8),
-                      "sat_30ma": (100, 3e6, 2e8), "sat_90ma": (100, 3e6, 1.5e7),
-                      "sat_100ma": (100, 3e6, 2e8)},
-    "phase_at_90ma": {"on": (100, 1e8, 1e9), "sat_20ma": (100, 3e6, 1.5e7),
-                      "sat_30ma": (100, 3e6, 2e8), "sat_90ma": (100, 1.2e6, 2e8),
-                      "sat_100ma": (100, 3e6, 2e8)},
+    "low_phase_at_20ma": {"on": GOOD, "sat_20ma": LOW_PHASE, "sat_30ma": LOW_GAIN},
+    "low_phase_at_30ma": {"on": GOOD, "sat_20ma": LOW_GAIN, "sat_30ma": LOW_PHASE},
+    "low_phase_at_90ma": {"on": FAIR, "sat_90ma": LOW_PHASE, "sat_100ma": LOW_GAIN},
+    "low_phase_on": {"on": LOW_PHASE, "sat_90ma": LOW_GAIN, "sat_100ma": GOOD},
 }
 
 
-@pytest.mark.parametrize("case, phase_point, gain_point", [
-    ("phase_at_20ma", "sat_20ma", "sat_90ma"),
-    ("phase_at_90ma", "sat_90ma", "sat_20ma"),
+@pytest.mark.parametrize("case, phase_point, phase_place, gain_point, gain_place", [
+    ("low_phase_at_20ma", "sat_20ma", (20, 1), "sat_30ma", (30, 1)),
+    ("low_phase_at_30ma", "sat_30ma", (30, 1), "sat_20ma", (20, 1)),
+    ("low_phase_at_90ma", "sat_90ma", (90, 1), "sat_100ma", (100, 1)),
+    ("low_phase_on", "on", (150, 0), "sat_90ma", (90, 1)),
 ])
-def test_sense_loop_known_answer(tmp_path, case, phase_point, gain_point):
+def test_sense_loop_known_answer(tmp_path, case, phase_point, phase_place, gain_point, gain_place):
     poles = LOOP_CASES[case]
     figures = measure.sense_loop(loop_folder(tmp_path, poles))
-    expected = {point: exact_margins(poles[point]) for point in measure.LOOP_POINTS}
+    expected = {point: exact_margins(poles[point]) for point in poles}
     assert figures["phase_margin_deg"] == pytest.approx(expected[phase_point][0], abs=0.2)
     assert figures["gain_margin_db"] == pytest.approx(expected[gain_point][1], abs=0.1)
-    for point in measure.LOOP_POINTS:
+    assert (figures["phase_margin_load_ma"], figures["phase_margin_saturated"]) == phase_place
+    assert (figures["gain_margin_load_ma"], figures["gain_margin_saturated"]) == gain_place
+    for point in poles:
         assert figures[f"pm_{point}_deg"] == pytest.approx(expected[point][0], abs=0.2)
         assert figures[f"gm_{point}_db"] == pytest.approx(expected[point][1], abs=0.1)
     assert figures["phase_margin_deg"] < min(expected[point][0] for point in expected
@@ -389,16 +456,32 @@ def test_sense_loop_known_answer(tmp_path, case, phase_point, gain_point):
                                            if point != gain_point)
 
 
-@pytest.mark.parametrize("point, change, message", [
-    ("on", {"vsat": 0.2}, "not in triode"),
-    ("on", {"v(gate)": 1.5}, "not at VSS"),
-    ("sat_20ma", {"vsat": -0.3}, "not saturated"),
-    ("sat_30ma", {"v(vout)": 2.08}, "plateau"),
-    ("sat_90ma", {"i(vhold)": 2e-3}, "does not pass the load"),
-    ("sat_100ma", {"v(lset)": 0.090}, "not 100 mA"),
+def test_sense_loop_runs_only_its_own_points(tmp_path):
+    # a worse point of the other iload run, left in the folder, is not read
+    folder = loop_folder(tmp_path, LOOP_CASES["low_phase_at_90ma"])
+    make_cases.write_loop(folder, "sat_20ma", three_pole(FREQUENCY, (100, 1e5, 1e6)), FREQUENCY,
+                          operating("sat_20ma", 0.010))
+    figures = measure.sense_loop(folder)
+    assert figures["phase_margin_load_ma"] == 90
+    assert "pm_sat_20ma_deg" not in figures
+
+
+def test_sense_loop_on_load_without_plateaus_fails(tmp_path):
+    folder = loop_folder(tmp_path, LOOP_CASES["low_phase_at_20ma"], on_load=0.050)
+    with pytest.raises(measure.MeasureError, match="no saturated points"):
+        measure.sense_loop(folder)
+
+
+@pytest.mark.parametrize("case, point, change, message", [
+    ("low_phase_at_20ma", "on", {"vsat": 0.2}, "not in triode"),
+    ("low_phase_at_20ma", "on", {"v(gate)": 1.5}, "not at VSS"),
+    ("low_phase_at_20ma", "sat_20ma", {"vsat": -0.3}, "not saturated"),
+    ("low_phase_at_20ma", "sat_30ma", {"v(vout)": 2.08}, "plateau"),
+    ("low_phase_at_90ma", "sat_90ma", {"i(vhold)": 2e-3}, "does not pass the load"),
+    ("low_phase_at_90ma", "sat_100ma", {"v(lset)": 0.090}, "not 100 mA"),
 ])
-def test_sense_loop_operating_check_fails(tmp_path, point, change, message):
-    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"], {point: change})
+def test_sense_loop_operating_check_fails(tmp_path, case, point, change, message):
+    folder = loop_folder(tmp_path, LOOP_CASES[case], {point: change})
     with pytest.raises(measure.MeasureError, match=message):
         measure.sense_loop(folder)
     result = run_cli("sense_loop", folder)
@@ -406,16 +489,20 @@ def test_sense_loop_operating_check_fails(tmp_path, point, change, message):
     assert "phase_margin_deg" not in result.stdout
 
 
-def test_sense_loop_missing_point_fails(tmp_path):
-    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"])
-    (folder / "loop_sat_90ma_current.raw").unlink()
+@pytest.mark.parametrize("case, missing", [
+    ("low_phase_at_90ma", "loop_sat_100ma_current.raw"),
+    ("low_phase_at_20ma", "loop_on_op.raw"),
+])
+def test_sense_loop_missing_point_fails(tmp_path, case, missing):
+    folder = loop_folder(tmp_path, LOOP_CASES[case])
+    (folder / missing).unlink()
     result = run_cli("sense_loop", folder)
     assert result.returncode == 1
     assert "missing" in result.stderr
 
 
 def test_sense_loop_garbled_raw_fails(tmp_path):
-    folder = loop_folder(tmp_path, LOOP_CASES["phase_at_20ma"])
+    folder = loop_folder(tmp_path, LOOP_CASES["low_phase_at_20ma"])
     path = folder / "loop_sat_30ma_voltage.raw"
     lines = path.read_text().splitlines()
     index = lines.index("Values:") + 2

@@ -12,7 +12,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(CASES))
 
+import make_cases  # noqa: E402
 import tables  # noqa: E402
 
 GAIN = {"name": "sense_gain_error", "min": -3, "max": 3, "unit": "%"}
@@ -103,10 +105,82 @@ def test_missing_values_fail(tmp_path):
         tables.read_values(tmp_path / "values.csv")
 
 
+# ------------------------------------------------------------------------------
+# Point behind a figure
+# ------------------------------------------------------------------------------
+
+LOOP_PHASE = dict(MARGIN, figure="sense_loop.phase_margin_deg")
+LOOP_GAIN = {"name": "loop_gain_margin", "figure": "sense_loop.gain_margin_db", "min": 10, "unit": "dB"}
+
+
+def loop_runs(root, tt, ff_cold):
+    """post.log of the two iload runs, each (pm, load, saturated, gm, load, saturated)."""
+    for folder, figures in (("tt_iload_10m", tt), ("ff_cold_iload_150m", ff_cold)):
+        make_cases.write_post(root / "sense_loop" / folder / "post.log", make_cases.loop_post(*figures))
+    return root
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_named_for_the_worst_run(tmp_path, order):
+    runs = loop_runs(tmp_path, (80, 10, 0, 12, 20, 1), (52, 90, 1, 14, 150, 0))
+    entries = {"loop_phase_margin": [("tt iload=10m", 80.0, "deg", "schematic"),
+                                     ("ff_cold iload=150m", 52.0, "deg", "schematic")][::order],
+               "loop_gain_margin": [("tt iload=10m", 12.0, "dB", "schematic"),
+                                    ("ff_cold iload=150m", 14.0, "dB", "schematic")][::order]}
+    lines = tables.table([LOOP_PHASE, LOOP_GAIN], entries, [], runs=runs)
+    assert "| 52 deg | ff_cold iload=150m, saturated at 90 mA (worst of 2) |" in lines[2]
+    assert "| 12 dB | tt iload=10m, saturated at 20 mA (worst of 2) |" in lines[3]
+
+
+def test_point_named_when_the_switch_is_on(tmp_path):
+    runs = loop_runs(tmp_path, (80, 10, 0, 30, 20, 1), (52, 150, 0, 14, 90, 1))
+    entries = [("ff_cold iload=150m", 52.0, "deg", "schematic")]
+    _, where, _ = tables.figure_text(LOOP_PHASE, entries, runs)
+    assert where == "ff_cold iload=150m, switch on at 150 mA (worst of 1)"
+
+
+def test_rows_without_points_need_no_runs():
+    _, where, _ = tables.figure_text(GAIN, values()["sense_gain_error"])
+    assert where == "ff_cold (worst of 3)"
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "missing"),
+    ("no_state", "no phase_margin_saturated"),
+    ("state_2", "neither 0 nor 1"),
+    ("garbled", "unreadable value"),
+])
+def test_point_from_a_bad_run_fails(tmp_path, damage, message):
+    runs = loop_runs(tmp_path, (80, 10, 0, 30, 20, 1), (52, 90, 1, 14, 90, 1))
+    post = runs / "sense_loop" / "ff_cold_iload_150m" / "post.log"
+    text = post.read_text()
+    if damage == "missing":
+        post.unlink()
+    elif damage == "no_state":
+        post.write_text(text.replace("phase_margin_saturated = 1\n", ""))
+    elif damage == "state_2":
+        post.write_text(text.replace("phase_margin_saturated = 1", "phase_margin_saturated = 2"))
+    else:
+        post.write_text(text.replace("phase_margin_load_ma = 90", "phase_margin_load_ma = 9O"))
+    entries = [("ff_cold iload=150m", 52.0, "deg", "schematic")]
+    with pytest.raises(tables.TableError, match=message):
+        tables.figure_text(LOOP_PHASE, entries, runs)
+
+
+def test_point_without_runs_fails():
+    with pytest.raises(tables.TableError, match="none was given"):
+        tables.figure_text(LOOP_PHASE, [("tt iload=10m", 80.0, "deg", "schematic")])
+
+
+# ------------------------------------------------------------------------------
+# README
+# ------------------------------------------------------------------------------
+
 def test_readme_block_replaced_once(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(f"head\n{tables.BEGIN}\nstale table\n{tables.END}\ntail\n")
     shutil.copy(CASES / "values_small.csv", tmp_path / "values.csv")
+    shutil.copytree(CASES / "sense_loop", tmp_path / "sense_loop")
     code = tables.main([str(tmp_path / "values.csv"), "--config", str(ROOT / "signoff" / "shemon.toml"),
                         "--commit", "abc1234", "--command", "signoff run signoff/shemon.toml",
                         "--readme", str(readme)])
@@ -114,6 +188,7 @@ def test_readme_block_replaced_once(tmp_path):
     assert code == 0
     assert "stale table" not in text and text.startswith("head\n") and text.endswith("tail\n")
     assert "| sense_gain_error | -3 to 3 % | -2.5 % | ff_cold (worst of 3) |" in text
+    assert "| loop_phase_margin | at least 45 deg | 52 deg | ff_cold iload=150m, saturated at 90 mA (worst of 2) |" in text
 
 
 def test_readme_without_markers_fails(tmp_path):
@@ -148,7 +223,8 @@ def test_bench_seconds_known_answer(tmp_path):
     assert seconds == {"channel": pytest.approx(600.0), "sense_dc": pytest.approx(90.0),
                        "sense_loop": pytest.approx(30.0)}
     lines = tables.times_block(seconds, 1800.0)
-    assert "sign-off run took 30 minutes" in lines[0]
+    assert "sign-off run took 30.0 minutes (1800 s)" in lines[0]
+    assert "took 20.1 minutes (1207 s)" in tables.times_block(seconds, 1207.0)[0]
     assert "| channel | 10.0 |" in lines
 
 

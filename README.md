@@ -61,52 +61,82 @@ The table below is written by scripts/tables.py from the values table
 (spec/values.csv) of one sign-off run, which it names. Each figure is the
 worst over every corner and sample of its row, or the mean and 3 sigma for
 the offset. The netlist column tells whether the run simulated the
-schematic alone or the extracted sense core inside the schematic of the
-other blocks. Every bench simulates the extracted core, since the sense core
-is the only block drawn. Rows that are not met, and parts not built, would be
-listed with their reasons in signoff/pending, which CI prints.
+schematic alone or the drawn blocks extracted inside the schematics of the
+other blocks. Every bench simulates the sense core and the sense mirror from
+their extracted layouts (capacitance only, with the fingers of each
+schematic instance merged by `make extract`), and the other blocks from their
+schematics. Rows that are not met, and parts not built, would be listed with
+their reasons in signoff/pending, which CI prints.
 
 <!-- results: written by scripts/tables.py, do not edit -->
-Run: `signoff run signoff/shemon.toml` on commit 4b79bd3.
+Run: `signoff run signoff/shemon.toml` on commit 869f62e.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| sense_inl | at most 0.75 % | 0.06591 % | ss_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| sense_gain_error | -3 to 3 % | -0.1921 % | ff_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| sense_offset | -5 to 5 mA | -2.459 to 2.397 mA | tt, 3sigma of 100 samples | schematic (sense_core extracted) | met on the schematic |
-| trip_point | 108 to 132 mA | 125.7 mA | ff_cold sample 28 (worst of 150) | schematic (sense_core extracted) | met on the schematic |
-| trip_response | at most 5 us | 0.7762 us | ss_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| test_trip_match | -10 to 10 mA | -3.254 mA | ff_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| quiescent | at most 180 uA | 46.49 uA | tt (worst of 1) | schematic (sense_core extracted) | met on the schematic |
-| switch_ron | at most 1 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core extracted) | met on the schematic |
-| switch_ron_stretch | at most 0.7 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core extracted) | met on the schematic (stretch) |
-| off_leakage | at most 1 uA | 0.3072 uA | ff_hot (worst of 2) | schematic (sense_core extracted) | met on the schematic (stretch) |
-| channel_typical | at most 0 | 0 | tt (worst of 1) | schematic (sense_core extracted) | met on the schematic |
-| channel_corners | at most 0 | 0 | tt (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| loop_phase_margin | at least 45 deg | 50.59 deg | ff_cold iload=10m (worst of 10) | schematic (sense_core extracted) | met on the schematic |
-| loop_gain_margin | at least 10 dB | 13.37 dB | ff_cold iload=10m (worst of 10) | schematic (sense_core extracted) | met on the schematic |
-| model_agreement | -2 to 2 % | 0.2889 % | ff_hot (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| sequencer_bench | at most 0 | 0 | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_reset | at most 0 | 0 | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_route | at most 0 | 0 | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_setup_slow | at least 0 ns | 76.77 ns | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_hold_slow | at least 0 ns | 0.2769 ns | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_setup_fast | at least 0 ns | 78.54 ns | tt (worst of 1) | configured (sense_core extracted) | met |
-| sequencer_hold_fast | at least 0 ns | 0.0801 ns | tt (worst of 1) | configured (sense_core extracted) | met |
-| test_dwell_rule | at most 1.333 us | 1.201 us | ss_cold (worst of 5) | schematic (sense_core extracted) | met on the schematic |
-| channel_supply_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core extracted) | met on the schematic |
+| sense_inl | at most 0.75 % | 0.06562 % | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| sense_gain_error | -3 to 3 % | -0.1954 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| sense_offset | -5 to 5 mA | -2.485 to 2.646 mA | tt, 3sigma of 100 samples | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| trip_point | 108 to 132 mA | 124 mA | ff_hot sample 30 (worst of 150) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| trip_response | at most 5 us | 0.7819 us | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| test_trip_match | -10 to 10 mA | -3.269 mA | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| quiescent | at most 180 uA | 46.49 uA | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| switch_ron | at most 1 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| switch_ron_stretch | at most 0.7 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic (stretch) |
+| off_leakage | at most 1 uA | 0.3072 uA | ff_hot (worst of 2) | schematic (sense_core, sense_mirror extracted) | met on the schematic (stretch) |
+| channel_typical | at most 0 | 0 | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_corners | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| loop_phase_margin | at least 45 deg | 50.54 deg | ff_cold iload=10m, saturated at 20 mA (worst of 10) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| loop_gain_margin | at least 10 dB | 13.39 dB | ff_cold iload=10m, saturated at 20 mA (worst of 10) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| model_agreement | -2 to 2 % | 0.2889 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| sequencer_bench | at most 0 | 0 | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_reset | at most 0 | 0 | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_route | at most 0 | 0 | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_setup_slow | at least 0 ns | 76.77 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_hold_slow | at least 0 ns | 0.2769 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_setup_fast | at least 0 ns | 78.54 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| sequencer_hold_fast | at least 0 ns | 0.0801 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
+| test_dwell_rule | at most 1.333 us | 1.24 us | ss_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| sense_pin_range | -3 to 3 % | -0.3586 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_supply_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_supplies | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_shorts | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_supplies_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_shorts_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 <!-- end of results -->
 
+The sign-off extracts the drawn blocks with capacitance only. Their rows with
+wire resistance extracted as well come from `make review-rc`, which writes the
+table below.
+
+<!-- review-rc: written by scripts/review_rc.py, do not edit -->
+Run of commit 5dd8950 by `make review-rc`, with Magic's resistance and capacitance
+extraction (parasitics = "rc") of each drawn block at every corner of its own configuration.
+
+| Configuration | Extraction | Row | Corner | Figure | Limit | Status |
+|---|---|---|---|---|---|---|
+| signoff/sense_core.toml | rc | sense_gain_error | tt | -0.5355 % | -3 to 3 % | met |
+| signoff/sense_core.toml | rc | sense_gain_error | ss_hot | -0.3458 % | -3 to 3 % | met |
+| signoff/sense_core.toml | rc | sense_gain_error | ss_cold | -0.4672 % | -3 to 3 % | met |
+| signoff/sense_core.toml | rc | sense_gain_error | ff_cold | -0.8146 % | -3 to 3 % | met |
+| signoff/sense_core.toml | rc | sense_gain_error | ff_hot | -0.5908 % | -3 to 3 % | met |
+| signoff/sense_mirror.toml | rc | mirror_copy_error | tt | 0.01479 % | -0.5 to 0.5 % | met |
+| signoff/sense_mirror.toml | rc | mirror_copy_error | ss_hot | 0.07177 % | -0.5 to 0.5 % | met |
+| signoff/sense_mirror.toml | rc | mirror_copy_error | ss_cold | 0.01184 % | -0.5 to 0.5 % | met |
+| signoff/sense_mirror.toml | rc | mirror_copy_error | ff_cold | 0.04052 % | -0.5 to 0.5 % | met |
+| signoff/sense_mirror.toml | rc | mirror_copy_error | ff_hot | 0.1977 % | -0.5 to 0.5 % | met |
+<!-- end of review-rc -->
+
 That run is the sign-off step of `.ci/run` on a clean clone of commit
-4b79bd3, and both configurations ended SIGNOFF PASS: every row is met at
-every corner and sample the limits name, and the three planted faults of
-signoff/shemon.toml and the layout fault of signoff/sense_core.toml were
-caught. The netlist column is signoff's own label. The sequencer rows come
-from the RTL in Icarus and from the routed netlist in OpenSTA, and
-model_agreement compares the Verilog-A model with the transistors. The only
-open item in signoff/pending is the kit's Rparasitic resistor, which signoff
-refuses ('tool:' row). The datasheet's electrical characteristics give each
-row's source.
+869f62e, and all three configurations ended SIGNOFF PASS: every row is met
+at every corner and sample the limits name, the three planted faults of
+signoff/shemon.toml were caught, and so were the layout faults of
+signoff/sense_core.toml and signoff/sense_mirror.toml. The netlist column is
+signoff's own label. The sequencer rows come from the RTL in Icarus and from
+the routed netlist in OpenSTA, and model_agreement compares the Verilog-A
+model with the transistors. The open items in signoff/pending are the
+kit's Rparasitic resistor, which signoff refuses ('tool:' row), and the
+20 minutes that this release aims at for `.ci/run` (section 4). The
+datasheet's electrical characteristics give each row's source.
 
 The sense and trip plots are drawn by scripts/plots.py from the tt runs of the
 same sign-off run (`make main` draws them from its own runs).
@@ -121,6 +151,15 @@ drawn by layout/sense_core.py from the kit's PCells. signoff/sense_core.toml
 runs DRC, LVS and capacitance extraction on it, with the sense gain at 100 mA
 of the extracted core inside the schematic switch array as its row.
 
+![sense mirror layout](plots/sense_mirror_layout.png)
+
+The sense mirror (10 input, 10 ISENSE and 1 CMP units over their cascodes,
+both in common centroid, with the mirror sources on a VSS plate) is drawn by
+layout/sense_mirror.py. signoff/sense_mirror.toml runs DRC, LVS and
+capacitance extraction on it, with the ISENSE and CMP copy errors of the
+extracted mirror at 12 and 100 uA as its row. Design notes section 5 gives
+its floorplan and runs.
+
 ## 4 Use
 
 The project needs ngspice 45 with its XSPICE code models and d_cosim for
@@ -131,14 +170,29 @@ pytest and gdstk, and `signoff`, the sign-off command of this workplace. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. On a fresh
 machine these two commands do all the set-up:
 
-    make main     # sense core layout, whole channel at typical, plots in plots/
+    make main     # drawn blocks and their netlists, whole channel at typical, plots
     make test     # measurement, netlist, model and sequencer tests
 
-`make signoff` builds the sequencer for d_cosim (`make cosim`) and runs
-`signoff run signoff/shemon.toml`, every row at every corner and sample.
-`make layout` draws the sense core into build/layout/sense_core.gds, `make
-gmid` writes the gm/ID tables used for sizing, and `make review` runs the
-review cases that are not in CI. `make sequencer-tb`, `make sequencer-reset`
+`make signoff` builds the sequencer for d_cosim (`make cosim`) and the
+simulated netlists of the drawn blocks (`make extract`), and runs `signoff run
+signoff/shemon.toml`, every row at every corner and sample. `make layout` draws
+the sense core and the sense mirror into build/layout/. `make extract` runs
+Magic's extraction of both through `signoff extract` and merges the fingers of
+each schematic instance back into one device (scripts/merge_fingers.py), which
+is the netlist that every bench of signoff/shemon.toml simulates: the kit then
+draws mismatch once for each instance, as in the schematic, and the PSP model
+is evaluated once for each instance instead of once for each finger. The
+blocks' own configurations, signoff/sense_core.toml and
+signoff/sense_mirror.toml, simulate Magic's netlist as it is. `make gmid`
+writes the gm/ID tables used for sizing, and `make review` runs the review
+cases that are not in CI: `make review-rc` runs each drawn block's row with
+wire resistance extracted at every corner and writes the tables above, the
+datasheet's and the design notes', and `make review-d28` reruns trip_step and
+the channel's main sequence with second-order integration. `make profile`
+reruns every deck bench at tt phase by phase with ngspice's rusage and writes
+the record into the design notes (section 7), and `make profile-before` does
+the same on the commit before the drawn mirror and the merged netlists.
+`make sequencer-tb`, `make sequencer-reset`
 and `make sequencer-flow` run the sequencer's Icarus testbench, its reset
 test and its flow through the stock OpenROAD flow (routing and timing at the
 slow and fast corners). `make model-sense` and `make model-trip` run the long
@@ -148,30 +202,36 @@ doc/model_records.rst. `make datasheet` writes the datasheet's electrical
 characteristics and curves from the last sign-off run.
 
 `.ci/run` installs the Python packages in a virtual environment, runs the
-tests, draws the core, builds the sequencer for d_cosim and then runs the
-sign-off of every configuration in signoff/. On a clean clone of commit
-4b79bd3 with an empty HOME it took 55 minutes (3324 s) on 8 cores, of which
-the spec rows of shemon took 3105 s and its planted faults 175 s; that is
-still over the 30 minutes aimed at. The 255 runs of sense_dc and trip_dc,
-most of them mismatch samples, take about two thirds of it, and the six
-channel runs and five test_trip runs come last. The run of commit 50a64a0
-took 102 minutes; design notes 2.15 tells what cut it. The sequencer's flow
-(sequencer_flow) takes about a minute.
+tests, draws and extracts the drawn blocks, builds the sequencer for d_cosim
+and then runs the sign-off of every configuration in signoff/, the drawn
+blocks' own beside the channel's. On a clean clone of commit 869f62e with an
+empty HOME, and nothing else running, it took 20.1 minutes (1207 s) on 8
+cores, against 55 minutes for the release before. The same benches on commit
+c5443ef took 26.0 minutes (1560 s) in the run before, on the same machine,
+so the time moves by about a quarter from run to run. That is within 30
+minutes but not within the 20 minutes that this release aims at (design
+notes, section 7.6, where the profile before and after, what cut the time and
+what was tried and not kept are given). signoff starts the runs in the order of
+the rows, so test_trip and the three channel benches, the longest runs, start
+last.
 
 <!-- times: written by scripts/tables.py, do not edit -->
-The sign-off run took 55 minutes on 8 cores. One run of each bench at tt took, under the load of that run:
+The sign-off run took 20.1 minutes (1207 s) on 8 cores. One run of each bench at tt took, under the load of that run:
 
 | Bench | Minutes at tt |
 |---|---|
-| channel | 8.2 |
-| comparator_delay | 0.2 |
-| model_check | 0.8 |
-| quiescent | 0.6 |
-| sense_dc | 1.0 |
-| sense_loop | 0.5 |
-| sequencer_flow | 1.0 |
+| channel | 1.0 |
+| channel_shorts | 0.9 |
+| channel_supplies | 1.5 |
+| comparator_delay | 0.1 |
+| model_check | 0.4 |
+| quiescent | 0.3 |
+| sense_dc | 0.4 |
+| sense_loop | 0.1 |
+| sense_pin | 0.3 |
+| sequencer_flow | 0.8 |
 | sequencer_reset | 0.0 |
 | sequencer_tb | 0.0 |
-| test_trip | 6.8 |
-| trip_step | 1.0 |
+| test_trip | 3.2 |
+| trip_step | 0.5 |
 <!-- end of times -->

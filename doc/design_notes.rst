@@ -281,6 +281,13 @@ at once these benches had taken 85, 741, 800 and 131 s.
 3 Records outside the sign-off run
 ==================================
 
+Some records in sections 4 to 7 name commits that are not in this
+repository's history: 0826327, 6c3e73d, dfb5dc5, 612d3d2, e39062b, 162c1d4,
+81a96fc, 8426167, ef2b8dc, c5443ef and 869f62e. They were earlier states of
+the release 4 work, whose changes entered the history together in commit
+eef51b0. Each of those records stands as it was made and was not rerun on
+eef51b0; a record that names eef51b0 or a later commit was run on it.
+
 3.1 Strap sensitivity (review-d1)
 ---------------------------------
 
@@ -360,7 +367,9 @@ each figure from `signoff sim` at every corner on a copy of
 signoff/sense_core.toml with parasitics = "rc", before (commit c581577) and
 after (commit 6c3e73d). `signoff sim signoff/sense_core.toml core_dc` gave
 the same capacitance-only figures on both commits: 0.063, 0.052, 0.037,
-0.070 and 0.087 % at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+0.070 and 0.087 % at tt, ss_hot, ss_cold, ff_cold and ff_hot. `make
+review-rc` on commit eef51b0 gave the figures of the right-hand column again
+to the digits shown (section 4.2).
 
 ======== ============ ===========
 Corner   c581577 (%)  6c3e73d (%)
@@ -413,7 +422,7 @@ configurations keep capacitance-only extraction.
 
 .. review-rc: written by scripts/review_rc.py, do not edit
 
-Run of commit 5dd8950 by `make review-rc`.
+Run of commit eef51b0 by `make review-rc`.
 Each row's bench ran at every corner of its configuration on a copy with
 parasitics = "rc" (Magic's resistance and capacitance extraction of the
 drawn block, inside the schematics of the other blocks), written under
@@ -569,7 +578,10 @@ ff_cold  0.0046      0.0028       0.0311   0.0357    0.0405
 ff_hot   0.1845      0.0029       0.1964   0.0205    0.1977
 =======  ==========  ===========  =======  ========  ==============
 
-The resistance of the VSS plate moves no copy by more than 0.005 points. The
+The sign-off of signoff/sense_mirror.toml in the `.ci/run` of commit
+eef51b0 ended SIGNOFF PASS as well, and `make review-rc` on eef51b0 gave the
+last column again (section 4.2). The resistance of the VSS plate moves no
+copy by more than 0.005 points. The
 schematic gave 0.188 % at ff_hot and 12 uA in the same deck, so the worst
 figure comes from the devices and not from the layout.
 
@@ -1542,17 +1554,24 @@ Commit    Benches                     .ci/run (s)  Spec (s)  Faults (s)
 ef2b8dc   channel in one bench        1769         1659      80
 c5443ef   channel in three benches    1560         1474      59
 869f62e   as c5443ef                  1207         1118      62
+eef51b0   as c5443ef                  2212         2080      90
 ========  ==========================  ===========  ========  ==========
 
-The last two commits run the same benches and netlists, yet their runs took
-1560 and 1207 s, and each trip_dc run 31.7 s against 24.4 s on average. The
-machine's speed moves by about a quarter from run to run. An earlier
-`.ci/run` of commit 0826327 took 2819 s, with trip_dc at 50 to 59 s a run
-(it ended SIGNOFF FAIL on test_dwell_rule, section 5.5), and what else ran
-on the machine then was not recorded. The best time reached is 1207 s (20.1 minutes), within the 30
-minutes that releases 4 to 6 share but 7 s over the 20 minutes that release
-4 aims at, and at the slower speed of the run before it is 26 minutes. The
-20 minutes are therefore not met, and stay open in signoff/pending.
+The last three commits run the same benches and netlists (eef51b0 holds the
+changes of the commits before it, which are not in the history, section 3),
+yet their runs took 1560, 1207 and 2212 s, and each trip_dc run 31.7, 24.4
+and 50.5 s on average. The machine's speed moves by up to a factor of two
+from run to run: one `signoff sim signoff/shemon.toml trip_dc --corner tt
+--samples 0 -j 1` on eef51b0, with nothing else running, took 38.5 s of
+ngspice, against 24.4 s for each of eight runs at once in the run of
+869f62e. An earlier `.ci/run` of commit 0826327 took 2819 s, with trip_dc at
+50 to 59 s a run (it ended SIGNOFF FAIL on test_dwell_rule, section 5.5),
+and what else ran on the machine then was not recorded. The best time
+reached is 1207 s (20.1 minutes), within the 30 minutes that releases 4 to 6
+share but 7 s over the 20 minutes that release 4 aims at; at the speed of
+the run of c5443ef it is 26 minutes, and at that of eef51b0 36.9 minutes,
+over the 30 minutes as well. Neither the 20 nor the 30 minutes are met at
+every speed seen here, and both stay open in signoff/pending.
 
 The run folders of the sign-off of c5443ef give each run's time from its
 files' times. The ngspice runs of the spec check add up to 11,059 s: trip_dc
@@ -1560,7 +1579,10 @@ files' times. The ngspice runs of the spec check add up to 11,059 s: trip_dc
 each), the three channel benches 1538 s in 18 (at most 128 s each) and 539 s
 for the rest. On 8 cores that is 23.0 minutes at the least, against the 24.6
 minutes that the check took. In the run of 869f62e the same runs added up to
-8297 s, 17.3 minutes over 8 cores, against 18.6 minutes for the check. In the record of section 7.1, 23 s of the 28 s
+8297 s, 17.3 minutes over 8 cores, against 18.6 minutes for the check, and
+in that of eef51b0 to 15,585 s (trip_dc 7568 s, sense_dc 4018 s, test_trip
+1483 s, the channel benches 1849 s), 32.5 minutes over 8 cores, against 34.7
+minutes for the check. In the record of section 7.1, 23 s of the 28 s
 of a sense_dc run and 23 s of the 33 s of a trip_dc run go to the power-up
 and the soft start, which every run repeats before its figure can be
 measured, so about half of the sign-off's ngspice time is spent there. The
@@ -1570,13 +1592,30 @@ points of trip_dc at tt, one `signoff sim` run of commit 8426167): the first
 steps down to 2 ps), the end of the soft start (236) and the gate hold latch
 (425 within 2 us), where first-order Gear at reltol=1e-4 takes steps of
 nanoseconds and less. On 2 cores the spec check's runs alone would take about
-92 minutes (11,059 s over 2 cores), and with the faults and the set-up the
-run would come close to the 120 minutes at which CI stops.
+92 minutes (11,059 s over 2 cores) at the speed of the run of c5443ef, and
+130 minutes (15,585 s) at that of eef51b0, past the 120 minutes at which CI
+stops.
 
-To meet the 20 minutes at the machine's slower speed, the spec check would
-have to take about 16 minutes instead of 24.6, so about a third less ngspice
-time, since the tail is now short. At its faster speed a few percent would
-do, which is no margin for a sign-off. The two ways found here to step those
+Newton iterations do not depend on the machine's speed. Copies of the
+trip_dc deck of eef51b0 at tt, each cut at a later time and run by ngspice
+alone with `rusage all`, give the iterations spent up to each time (20,669
+in all up to FAULT, of which 2940 time points were rejected): the first 3 us
+of the VIN ramp 4172 (20 %), 3 to 11.9 us 1317, the EN edge from 11.9 to
+12.1 us 2706 (13 %), the soft start from 12.1 to 40 us 4131 (20 %), 40 to
+75 us 560, the gate hold latch from 75 to 80 us 2435 (12 %), 80 to 112 us
+283, the 19 ns window from 112 us to 134 us 2778 (13 %) and the last
+0.16 us to FAULT 2287 (11 %). In that last part the fault latch, the NAND
+behind it and the level shifter to FAULT switch in about 0.3 ns each, at
+steps of 2 to 11 ps. Raising itl4 from 10 to 20, 50 or 100 gave the same
+20,669 iterations and 2940 rejected points, so the points are rejected by
+the truncation-error control and not for want of Newton iterations.
+
+To meet the 20 minutes at the speed of the run of c5443ef, the spec check
+would have to take about 16 minutes instead of 24.6, so about a third less
+ngspice time, since the tail is now short, and at the speed of the run of
+eef51b0 about 55 % less; to meet the 30 minutes there, about 20 % less. At
+the fastest speed seen a few percent would do, which is no margin for a
+sign-off. The two ways found here to step those
 edges faster, second-order integration (section 7.3) and an operating point
 in place of the power-up (section 7.4), fail in some samples or need a change
 of the circuit, and no tolerance may be eased for speed. What is left is the

@@ -156,8 +156,9 @@ D28    Every transient ran first-order Gear,      make review-d28 (trip_step and
                                                   ff_cold with gear2 and trap)              Second-order integration stopped at regenerative edges in
                                                                                             7 to 12 of 30 ff_cold samples of trip_dc, so the sign-off
                                                                                             keeps first-order Gear (design notes, section 7).
-D31    The 30-minute sign-off was spent by        make profile (design notes, section 7);   Open. .ci/run took 20.1 minutes on commit 869f62e and 26.0
-       release 4. Release 4 at most 20 minutes.   the CI time                               on c5443ef with the same benches, within 30 but not 20
+D31    The 30-minute sign-off was spent by        make profile (design notes, section 7);   Open. .ci/run took 20.1 minutes on commit 869f62e, 26.0
+       release 4. Release 4 at most 20 minutes.   the CI time                               on c5443ef and 36.9 on eef51b0 with the same benches: not
+                                                                                            within 20, and within 30 only at the faster speeds
                                                                                             (signoff/pending, design notes, section 7.6).
 D32    A fault that patches only a drawn block's  faults check of signoff/shemon.toml       Met where the faults check passes. sense_mirror_nine_units
        schematic changes nothing once the block                                             patches the layout script and the schematic, with build =

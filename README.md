@@ -69,7 +69,7 @@ schematics. Rows that are not met, and parts not built, would be listed with
 their reasons in signoff/pending, which CI prints.
 
 <!-- results: written by scripts/tables.py, do not edit -->
-Run: `signoff run signoff/shemon.toml` on commit 869f62e.
+Run: `signoff run signoff/shemon.toml` on commit eef51b0.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ wire resistance extracted as well come from `make review-rc`, which writes the
 table below.
 
 <!-- review-rc: written by scripts/review_rc.py, do not edit -->
-Run of commit 5dd8950 by `make review-rc`, with Magic's resistance and capacitance
+Run of commit eef51b0 by `make review-rc`, with Magic's resistance and capacitance
 extraction (parasitics = "rc") of each drawn block at every corner of its own configuration.
 
 | Configuration | Extraction | Row | Corner | Figure | Limit | Status |
@@ -127,7 +127,7 @@ extraction (parasitics = "rc") of each drawn block at every corner of its own co
 <!-- end of review-rc -->
 
 That run is the sign-off step of `.ci/run` on a clean clone of commit
-869f62e, and all three configurations ended SIGNOFF PASS: every row is met
+eef51b0, and all three configurations ended SIGNOFF PASS: every row is met
 at every corner and sample the limits name, the three planted faults of
 signoff/shemon.toml were caught, and so were the layout faults of
 signoff/sense_core.toml and signoff/sense_mirror.toml. The netlist column is
@@ -135,7 +135,8 @@ signoff's own label. The sequencer rows come from the RTL in Icarus and from
 the routed netlist in OpenSTA, and model_agreement compares the Verilog-A
 model with the transistors. The open items in signoff/pending are the
 kit's Rparasitic resistor, which signoff refuses ('tool:' row), and the
-20 minutes that this release aims at for `.ci/run` (section 4). The
+time of `.ci/run`, which missed the 20 minutes that this release aims at in
+every run and the 30 minutes in the run above (section 4). The
 datasheet's electrical characteristics give each row's source.
 
 The sense and trip plots are drawn by scripts/plots.py from the tt runs of the
@@ -204,34 +205,36 @@ characteristics and curves from the last sign-off run.
 `.ci/run` installs the Python packages in a virtual environment, runs the
 tests, draws and extracts the drawn blocks, builds the sequencer for d_cosim
 and then runs the sign-off of every configuration in signoff/, the drawn
-blocks' own beside the channel's. On a clean clone of commit 869f62e with an
-empty HOME, and nothing else running, it took 20.1 minutes (1207 s) on 8
-cores, against 55 minutes for the release before. The same benches on commit
-c5443ef took 26.0 minutes (1560 s) in the run before, on the same machine,
-so the time moves by about a quarter from run to run. That is within 30
-minutes but not within the 20 minutes that this release aims at (design
-notes, section 7.6, where the profile before and after, what cut the time and
-what was tried and not kept are given). signoff starts the runs in the order of
+blocks' own beside the channel's. On a clean clone of commit eef51b0 with an
+empty HOME, and nothing else running, it took 36.9 minutes (2212 s) on 8
+cores, against 55 minutes for the release before. The same benches and
+netlists took 20.1 and 26.0 minutes (1207 and 1560 s) in two earlier runs on
+a machine of the same kind, so the time moves by nearly a factor of two
+from run to run: a trip_dc run took 50.5 s on average in the run of eef51b0
+against 24.4 s in the fastest. The time is not within the 20 minutes that
+this release aims at in any run, and in the run of eef51b0 not within the
+30 minutes either (design notes, section 7.6, where the profile before and
+after, what cut the time and what was tried and not kept are given). signoff starts the runs in the order of
 the rows, so test_trip and the three channel benches, the longest runs, start
 last.
 
 <!-- times: written by scripts/tables.py, do not edit -->
-The sign-off run took 20.1 minutes (1207 s) on 8 cores. One run of each bench at tt took, under the load of that run:
+The sign-off run took 36.9 minutes (2212 s) on 8 cores. One run of each bench at tt took, under the load of that run:
 
 | Bench | Minutes at tt |
 |---|---|
-| channel | 1.0 |
-| channel_shorts | 0.9 |
-| channel_supplies | 1.5 |
-| comparator_delay | 0.1 |
-| model_check | 0.4 |
-| quiescent | 0.3 |
-| sense_dc | 0.4 |
+| channel | 1.3 |
+| channel_shorts | 1.5 |
+| channel_supplies | 2.3 |
+| comparator_delay | 0.2 |
+| model_check | 0.5 |
+| quiescent | 0.5 |
+| sense_dc | 0.8 |
 | sense_loop | 0.1 |
-| sense_pin | 0.3 |
-| sequencer_flow | 0.8 |
+| sense_pin | 0.6 |
+| sequencer_flow | 1.1 |
 | sequencer_reset | 0.0 |
 | sequencer_tb | 0.0 |
-| test_trip | 3.2 |
-| trip_step | 0.5 |
+| test_trip | 4.8 |
+| trip_step | 0.9 |
 <!-- end of times -->

@@ -1599,7 +1599,7 @@ stops.
 Newton iterations do not depend on the machine's speed. Copies of the
 trip_dc deck of eef51b0 at tt, each cut at a later time and run by ngspice
 alone with `rusage all`, give the iterations spent up to each time (20,669
-in all up to FAULT, of which 2940 time points were rejected): the first 3 us
+iterations up to FAULT, with 2940 of its 7796 time points rejected): the first 3 us
 of the VIN ramp 4172 (20 %), 3 to 11.9 us 1317, the EN edge from 11.9 to
 12.1 us 2706 (13 %), the soft start from 12.1 to 40 us 4131 (20 %), 40 to
 75 us 560, the gate hold latch from 75 to 80 us 2435 (12 %), 80 to 112 us

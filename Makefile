@@ -197,7 +197,8 @@ MODEL_RUNS    := build/model
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 TRIP_CORNERS  := tt ff_cold
 MODEL_SOURCES := model/shemon.va scripts/model_check.py $(wildcard benches/model/*.sp) \
-                 $(wildcard spice/*.spice) benches/fixture.spice
+                 $(wildcard benches/model/*.spice) $(wildcard spice/*.spice) \
+                 benches/fixture.spice benches/step_limit.spice
 MODEL_FITS    := $(MODEL_CORNERS:%=$(MODEL_RUNS)/fit/%.fitted)
 
 .PHONY: model-fit model-sense model-trip model-doc
@@ -281,3 +282,36 @@ profile-notes:
 	python3 scripts/sim_profile.py notes --notes doc/design_notes.rst \
 	    $(if $(wildcard $(PROFILE)/before/*.json),--record "$(BEFORE_LABEL)=$(PROFILE)/before") \
 	    $(if $(wildcard $(PROFILE)/after/*.json),--record "$(AFTER_LABEL)=$(PROFILE)/after")
+
+# ------------------------------------------------------------------------------
+# Over-power mode
+# ------------------------------------------------------------------------------
+# Largest VIN slew while on at 100 mA that does not set the latch, in both
+# modes at every corner, for the datasheet's operating conditions
+OPP_SLEW := build/opp_slew
+
+.PHONY: opp-slew
+opp-slew: $(PYTHON) extract
+	$(SIM) opp_slew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 \
+	    --at mode=0,1 --out $(OPP_SLEW)
+	$(PYTHON) scripts/opp_slew.py $(OPP_SLEW)/spec/opp_slew --out $(OPP_SLEW).csv \
+	    --sheet doc/datasheet.rst --commit $$(git rev-parse --short HEAD)
+
+# Converter block benches at every corner and 30 mismatch draws at tt and
+# ff_cold, collected as the benches print them
+VRC_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+VRC_SEEDS   := $(shell seq 1 30)
+
+.PHONY: review-vrc
+review-vrc: $(PYTHON)
+	for corner in $(VRC_CORNERS); do \
+	    for deck in vrc_tb vrc_loop vrc_ramp; do \
+	        $(PYTHON) scripts/unit.py benches/unit/$$deck.sp --corner $$corner > /dev/null || exit 1; \
+	    done; \
+	done
+	for corner in tt ff_cold; do \
+	    for seed in $(VRC_SEEDS); do \
+	        $(PYTHON) scripts/unit.py benches/unit/vrc_mc.sp --corner $$corner --seed $$seed > /dev/null || exit 1; \
+	    done; \
+	done
+	grep -H "^[a-z0-9_]* = " build/unit/vrc_*/run.log > build/review-vrc.txt

@@ -18,6 +18,9 @@ rc3    c3_set   c3    100
 rc2    c2_set   c2    100
 rc1    c1_set   c1    100
 rc0    c0_set   c0    100
+ropp   opp_set  opp   100
+* Bandgap output behind its source resistance
+rvref  vref_set vref  10k
 
 * ------------------------------------------------------------------------------
 * Reference currents

@@ -17,6 +17,8 @@ vvin  vin_set  0 pwl(0 0 10u {vdd})
 vdvdd dvdd_set 0 pwl(0 0 2u {dvdd})
 ven   en_set   0 pwl(0 0 {ten} 0 {ten+10n} {dvdd})
 vtest test_set 0 0
+vopp  opp_set  0 0
+vvref vref_set 0 1.2
 vc4   c4_set   0 0
 vc3   c3_set   0 0
 vc2   c2_set   0 0
@@ -39,7 +41,7 @@ vlset lset 0 pwl(0u 0.010  90u 0.010  90.5u 0.020  103u 0.020
 + 182.6u 0.130  188.8u 0.130  189.3u 0.140  195.4u 0.140
 + 195.9u 0.150  201.9u 0.150  202.4u 0.160)
 
-xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip shemon
+xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip opp vref shemon
 
 .control
 set filetype=ascii

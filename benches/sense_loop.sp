@@ -31,7 +31,7 @@ xcore   vin 0 src drn gate sns iota otaout mcg sense_core
 xmirror vin 0 sns isense cmp ncas sense_mirror
 xdac    vin 0 0 0 0 0 0 0 idac sns dac
 xbias   vin 0 ibias 0 nbias ncas iota idac bias
-xcomp   vin 0 itrip cmp nbias trip comparator
+xcomp   vin 0 itrip cmp nbias trip 0 iopp comparator
 
 xcw_sns   sns   0 cparasitic c=50f   ; core to mirror and DAC
 xcw_cmp   cmp   0 cparasitic c=30f   ; mirror to comparator

@@ -64,6 +64,10 @@ ISENSE     output     0.9 V to VIN-0.5 V  sense current sink, 1 uA per mA of loa
 IBIAS      input      current             10 uA reference sourced into the IP
 ITRIP      input      current             reference drawn out of the IP, sets the
                                           trip point
+OPP        input      DVDD                high selects the over-power trip, low the
+                                          over-current trip
+VREF       input      1.1 to 1.3 V        voltage standard for the over-power
+                                          threshold, high impedance
 =========  =========  ==================  ==========================================
 
 3 Absolute ratings
@@ -447,6 +451,11 @@ are drawn by ``make layout-plot``.
    Test-mode search at zero load followed by EN cycling and a load ramp to
    the trip, at tt (test_trip).
 
+.. figure:: ../plots/trip_supply.png
+
+   Trip current against VIN at tt on the nominal sample, with OPP low
+   (trip_dc) and OPP high (opp_trip), beside 120 mA and 396 mW / VIN.
+
 .. figure:: ../plots/sense_core_layout.png
 
    Layout of the sense core (replica, neighbouring main units, dummies,
@@ -543,3 +552,59 @@ through a higher code. When FAULT is already high at START, the sequencer
 raises DONE and ERROR on clock 1 and starts no search. After the dwell of
 code 31 ends with FAULT low, it raises DONE and ERROR and returns TEST and
 CODE to 0. The sequencer leaves EN to the chip.
+
+9 Over-power mode
+=================
+
+With OPP high the switch trips on load power, VIN times the load current,
+instead of on load current. The threshold is
+
+    P_TH = 396 mW x (ITRIP / 12 uA) x (VREF / 1.2 V),
+
+so with the nominal references the load trips at 132 mA at VIN 3.0 V,
+120 mA at 3.3 V and 110 mA at 3.6 V. The comparator then compares one tenth
+of the sense current with ITRIP x (VREF / 1.2 V) x (3.3 V / VIN) instead of
+ITRIP. A voltage-to-resistance converter, after "A Temperature-Compensated,
+Low-Power, Microsecond-Response Power Gating Circuit With Triple-Mode
+Overload Protection", Section II, makes that reference: a triode NMOS is
+servoed to a resistance proportional to VIN at a quarter of ITRIP, and four
+devices of its size, held at VREF / 12 on the same gate, sink the
+reference. The IP's own resistors and devices enter the threshold only as
+ratios, so ITRIP and VREF set it.
+
+The fault latch, its clearing by EN and the response to a load step are
+those of the over-current mode. OPP may change while the switch is on. The
+converter is biased in both modes, so a change of OPP only moves the
+comparator's reference between two settled currents. The test mode works in
+both modes and finds the trip current at the VIN of the search.
+
+VREF must be driven whenever OPP is high. The pin draws about 30 nA to VSS,
+so an open VREF reads low, the reference falls to zero and the switch trips
+at once in the over-power mode, which FAULT reports. The IP does not check
+the VREF level, so a VREF outside 1.1 to 1.3 V moves the threshold with it,
+as a wrong ITRIP does. A loss of DVDD forces OPP low with the other logic
+inputs.
+
+The conditions of the over-power mode are given in the following table.
+The load limits keep 15 % between the load and the threshold, because the
+threshold may lie up to 10 % below P_TH over corners and mismatch.
+
+=========================================  ===============================================
+Condition                                  Value
+=========================================  ===============================================
+VREF                                       1.1 to 1.3 V, from a source of at most 10 kohm
+Load when OPP changes while on             at most 85 % of the lower of 120 mA and
+                                           P_TH / VIN (94 mA at VIN 3.6 V)
+Load while VIN ramps 0.6 V in 10 us        at most 85 % of P_TH / VIN at the VIN reached,
+                                           less C dV/dt of the load capacitance
+Load during turn-on with OPP high          at most 70 mA, and at most 85 % of P_TH / VIN
+                                           less the 30 mA of turn-on current
+=========================================  ===============================================
+
+A rise of VIN while the switch is on drives C dV/dt of the load capacitance
+through the switch, which the comparator counts as load: 0.6 V in 1 us into
+100 nF adds 60 mA. The largest slew that does not set the latch at 100 mA
+into 100 nF is given in the following table for each corner and mode.
+
+.. slew: written by scripts/opp_slew.py, do not edit
+.. end of slew

@@ -10,8 +10,13 @@ the OTA, the cascode MC and the replica. Its stability is shown by the
 sense_loop testbench, which opens the loop between the OTA output and the MC
 gate with a Tian probe, with the switch fully on at 10 and 150 mA and
 saturated at the soft start's plateau at 20, 30, 90 and 100 mA (section 6.3).
-The bias block has no self-biased
-loop, because every current is mirrored from IBIAS, so it has no start-up row.
+The over-power converter has three more: A1 servoes its triode device MA,
+A2 holds MB's drain through the cascode MCB, and B0 follows VREF. Their
+phase margins are rows of the sign-off at every corner (vrc_loop), and `make
+review-vrc` gives their crossover and the converter's other block figures
+(section 8.2). The bias
+block and the converter have no self-biased loop, because every current is
+mirrored from IBIAS, so they have no start-up row.
 The fault latch, the Schmitt trigger and the level shifters are bistable and
 are set by real edges or by their power-up skew.
 
@@ -1624,3 +1629,192 @@ nanoseconds are what the chip does, and slowing them in the circuit would
 have to be judged against the test dwell and the trip response that they
 serve. That work was not started.
 
+
+8 Over-power mode
+=================
+
+8.1 Plan of the voltage-to-resistance converter
+-----------------------------------------------
+
+In the over-power mode (OPP high) the comparator's reference changes from
+ITRIP to
+
+    I_REF = ITRIP x (VREF / 1.2 V) x (3.3 V / VIN),
+
+so that the load trips at P_TH = 396 mW x (ITRIP / 12 uA) x (VREF / 1.2 V).
+The comparator compares one tenth of the sense current with I_REF, so the
+trip current is 10,000 x I_REF, 120 mA at VIN 3.3 V, 132 mA at 3.0 V and
+110 mA at 3.6 V.
+
+The voltage-to-resistance converter (VRC, spice/vrc.spice) follows the
+conversion of "A Temperature-Compensated, Low-Power, Microsecond-Response
+Power Gating Circuit With Triple-Mode Overload Protection", Section II
+(equations 2 to 5): a MOS device in deep triode is servoed to a resistance
+set by the supply, and a second device with the same gate copies that
+resistance. There the copy carries a fixed current and gives a voltage
+inversely proportional to the supply. Here the reference must be a current,
+so the roles of current and voltage are swapped:
+
+- MA and MB are equal NMOS devices in deep triode with their sources on VSS
+  and one gate VG.
+- MIN, one PMOS unit on the ITRIP diode's gate (one quarter of the
+  diode's four units), drives I_IN = ITRIP / 4 into MA's drain DA through a
+  PMOS cascode.
+- A resistive divider of VIN (rhigh) gives VA = VIN x 2 / 33, 0.2 V at
+  3.3 V. Amplifier A1 compares DA with VA and drives VG, so MA's resistance
+  is R = VA / I_IN, which rises with VIN.
+- A unity-gain follower B0 takes VREF on its input gate alone, so the pin
+  stays high impedance, and drives a resistive divider that gives
+  VB = VREF / 6, 0.2 V at 1.2 V.
+- Amplifier A2 holds MB's drain DB at VB through an NMOS cascode MCB, as the
+  OTA and MC hold the replica. MB then carries
+
+      I_OUT = VB / R = (VREF / 6) x (ITRIP / 4) x 33 / (2 x VIN)
+            = (ITRIP / 4) x (VREF / 1.2 V) x (3.3 V / VIN).
+
+- MCB's drain is the output IOPP. In the comparator it feeds an OPP diode,
+  one PMOS unit equal to the ITRIP diode's units. A gate multiplexer connects
+  the four copy units' gates to the ITRIP diode while OPP is low and to the
+  OPP diode while it is high, so the copies source ITRIP or 4 x I_OUT = I_REF
+  into CMP.
+
+Every ratio in I_REF is a ratio of like parts (two dividers of one resistor
+type, MA against MB, a PMOS unit against the diode's units), so sheet
+resistance, threshold and mobility cancel, and VREF and ITRIP set the
+threshold.
+
+The triode current I = beta x (Vov x Vds - Vds^2 / 2) makes MB's current
+
+    I_OUT / I_IN = (VB / VA) x (Vov - VB / 2) / (Vov - VA / 2).
+
+VA equals VB at VIN 3.3 V and VREF 1.2 V. At 3.6 V VA is 18 mV above VB, so
+with Vov near 1.5 V the reference reads about 0.6 % high, and as much low at
+3.0 V. That error is systematic and takes part of the 1.5 % of
+opp_supply_tracking. A smaller Vds would cut it but raise the amplifiers'
+offsets as a share of VA and VB.
+
+Headroom at ss_cold and VIN 3.0 V (estimates from single-device operating
+points, to be confirmed by the block bench):
+
+=============================  ==========================================
+Node                           Range
+=============================  ==========================================
+DA, DB                         0.18 to 0.22 V
+VG                             1.7 to 2.3 V (Vt near 0.7 V, Vov 1 to 1.5 V)
+MCB gate                       about 1.2 V
+IOPP (OPP diode's drain)       VIN - 1.0 V, so MCB has 1.8 V
+MIN's drain (DA) from VIN      2.8 V across MIN and its cascode
+=============================  ==========================================
+
+The inputs of A1 and A2 sit at 0.2 V, so both have PMOS input pairs, and A1
+needs an output that reaches 2.3 V from a 3.0 V supply (a second stage).
+B0 has a PMOS input pair at 1.1 to 1.3 V.
+
+The VRC is outside the trip's signal path: the copies' gate is static while
+the load ramps, so the trip response is that of the over-current mode. It
+must follow VIN. The 0.6 V ramp in 10 us at 95 mA must leave I_REF within 2 %
+of its new value 10 us after the ramp, so both loops are aimed at a unity
+gain above 300 kHz, which settles to 0.1 % within about 4 us. A faster VIN
+edge drives C dV/dt into the load and trips rightly.
+
+The reference moves by the mismatch of the parts below, each given as a
+share of I_REF (sigma), against the 4 % at three sigma that section 8 of
+the architecture gives the VRC with its output mirror:
+
+==============================================  ===========
+Term                                            Sigma (%)
+==============================================  ===========
+A1 offset, 0.7 mV over VA = 0.2 V               0.35
+A2 offset, 0.7 mV over VB = 0.2 V               0.35
+B0 offset, 1 mV over 1.2 V                      0.08
+VIN and VREF dividers, 0.1 % each               0.14
+MA against MB                                   0.25
+MIN against the ITRIP diode (1 unit to 4)       0.52
+OPP diode against the four copies (1 unit to 4)  0.52
+root sum of squares                             0.93
+==============================================  ===========
+
+Three sigma is 2.8 %, and the systematic 0.6 % at the ends of the supply
+range brings it to 3.4 %. The amplifiers' input pairs are sized for the
+0.7 mV and netlisted as separate units, so that the kit draws their
+mismatch as it will be drawn.
+
+The VRC stays biased in both modes, so a change of OPP only switches the
+copies' gate between two settled diodes. The two gates differ by the OPP
+diode's Vsg change for the I_REF change (about 17 mV at 3.6 V), and the
+multiplexer's charge falls on the copies' large gate capacitance. Nothing is
+added at CMP. The VRC's current, about 22 uA (I_IN 3, I_OUT 3, dividers 5,
+B0 2, A1 and A2 4 each, cascode bias 1), counts in both modes, against
+30 uA. OPP comes through its own level_up, so a loss of DVDD forces the
+over-current mode with the other inputs.
+
+8.2 The converter as built
+--------------------------
+
+The plan of section 8.1 was reviewed before design work (design review,
+section 6), and the converter was built with the review's fixes:
+
+- The drains of MA and MB sit at 0.1 V instead of 0.2 V (VA = VIN / 33,
+  VB = VREF / 12), which halves the triode error of D34. A W/L of 0.1 would
+  need VG above VIN at 0.1 V, so MA is two units of W = 3.5 um, L = 10 um in
+  series (W/L 0.175), and VG reaches 2.65 V at ss_hot and VIN 3.0 V.
+- MB is four of MA's stacks in parallel and the comparator's over-power
+  diode four units, as the ITRIP diode, so I_OUT is 12 uA and the copies'
+  gate sees the same admittance in both modes (D35). The select is two
+  transmission gates of about 4 kohm at ss_cold.
+- The dividers are rppd units of 66 and 100 kohm (D36), the VIN divider
+  drawing 1.5 uA at 3.3 V and the VREF divider 1 uA from B0.
+- A1, A2 and B0 are one two-stage amplifier with a PMOS input pair of four
+  10 um by 10 um units a side and four-unit NMOS load stacks, so each
+  offset is about 0.35 mV sigma by estimate.
+- MIN's cascode gate is two PMOS diodes under VIN at 0.5 uA, the upper at
+  the ITRIP diode's current density, so MIN sees the ITRIP diode's Vsd.
+- VREF has a pull-down of about 30 nA, so an open pin reads low (D38).
+
+The converter draws 28.5 to 28.8 uA at every corner. The block benches below
+were run by `make review-vrc` (scripts/unit.py, schematic, nominal sample
+unless stated) on the working tree that became the first commit of this
+section's change. The reference error is the copies' current against
+ITRIP x (VREF / 1.2 V) x (3.3 V / VIN), in %.
+
+=======  ========  ========  ========  ==============  ========  ========
+Corner   VIN 3.0   VIN 3.3   VIN 3.6   worst of VREF   A1 loop   A2 loop
+                                       1.1 to 1.3 V    (deg)     (deg)
+=======  ========  ========  ========  ==============  ========  ========
+tt       -0.72     -0.20     +0.50     -1.16           69.8      59.5
+ss_hot   -0.56     -0.25     +0.21     -0.79           82.1      62.8
+ss_cold  -0.93     -0.16     +0.79     +1.61           67.4      59.3
+ff_cold  -1.04     -0.15     +0.96     +1.89           50.7      56.0
+ff_hot   -0.64     -0.24     +0.34     -0.96           69.5      59.2
+=======  ========  ========  ========  ==============  ========  ========
+
+The loops cross over at 39 kHz (A1, ss_hot) to 514 kHz (A2, ff_cold). A1 is
+slow at ss_hot, where its plant gain from VG to DA is about 0.05, and the
+0.73 pF that holds 50.7 deg at ff_cold sets that crossover. After a 0.6 V
+VIN ramp in 10 us the reference is within 0.22 % of its settled value 10 us
+after the ramp at every corner, against 2 %. At VIN 3.6 V over 30 mismatch
+draws the reference error had mean +0.44 % and sigma 0.79 % at tt, and mean
++0.86 % and sigma 0.85 % at ff_cold (range -0.62 to +2.53 %), so three sigma
+with the mean is about 3.4 % at ff_cold, against the 4 % of the VRC's share
+of the window.
+
+8.3 Design failures
+-------------------
+
+**Triode devices at W/L 0.1.** With the drains at 0.1 V, W/L 0.1 carries
+3 uA only with VG near 3.1 V at tt, above VIN at 3.0 V. Fixed by W/L 0.175,
+which keeps the triode error at about +1 % at 3.6 V at the cold corners.
+
+**FAULT raised during the VIN ramp.** With single PMOS select switches the
+copies' gate could not follow the ITRIP diode while VIN was below about
+2.5 V, so the copies sourced more than the sense copy and FAULT rose to 0.6
+to 0.9 V between 2.5 and 5.3 us of the power-up at tt and ff_cold (seen in
+model_check's whole-channel run). Fixed by transmission gates, whose NMOS
+half conducts at low VIN.
+
+**Loop bench at ss_cold.** The operating point of vrc_loop failed at ss_cold
+from an all-zero guess (gmin and source stepping both failed) and settled
+with VG at VSS, so the bench printed a crossover of 8.6 Hz and a margin of
+181 deg without an error. Fixed by a .nodeset near the working point (VG
+2 V, A2's output 1 V) in that bench alone. The converter itself starts in
+every channel bench, which power up from 0 V without an operating point.

@@ -164,3 +164,53 @@ D32    A fault that patches only a drawn block's  faults check of signoff/shemon
        schematic changes nothing once the block                                             patches the layout script and the schematic, with build =
        is simulated extracted.                                                              "make extract".
 =====  =========================================  ========================================  ===========================================================
+
+6 Review of the over-power mode
+===============================
+
+The plan of the over-power mode (architecture, section 8) was reviewed
+before the work was filed, which gave D29, D30 and D33. The converter's own
+plan (design notes, section 8.1) was then read before design work by one
+reviewer who had no part in it, hunting faults in operation, at limits and
+mode changes, and against the budgets, with single-device operating points
+and DC sweeps of the PDK's models. That review gave D34 to D41. No
+transient was run for it.
+
+=====  =========================================  ========================================  ===========================================================
+Item   Failing case and fix                       Shown by                                  Status
+=====  =========================================  ========================================  ===========================================================
+D29    The threshold had no voltage standard:     opp_trip_power (10 samples at every       See the results table.
+       rppd alone moves it +11.2 % at ss_hot.     corner); opp_vref at tt
+       VREF pin, resistors only as ratios.
+D30    A 5 % tracking window passes half the      opp_supply_tracking (1.5 % at 3.0, 3.3    See the results table. The planted fault
+       1/VIN slope and hides a slip. Tracking     and 3.6 V); the fault                     vrc_ma_unit_narrow moves the reference by about +13 %.
+       within 1.5 %, the window split.            vrc_ma_unit_narrow
+D33    A fast VIN step trips rightly through C    channel_opp (0.6 V in 10 us at 95 mA in   See the results table; the slew limits are in the
+       dV/dt. The settling is judged on a 10 us   both modes); make opp-slew for the        datasheet's operating conditions.
+       ramp, the largest slew is stated.          datasheet
+D34    Triode error twice the plan's: about       make review-vrc (vrc_tb at every          Drains at 0.1 V, W/L 0.175 (design notes, section 8.2).
+       +1.3 % at 3.6 V at tt and +2.1 % at        corner, VIN 3.0 to 3.6 V, VREF 1.1 to     Block error at 3.6 V +0.21 to +0.96 %, over VREF up to
+       ff_cold with the drains at 0.2 V, and      1.3 V); opp_supply_tracking; opp_vref     1.89 % at ff_cold.
+       1.05 % over VREF at tt.
+D35    One OPP diode unit against four copies     test_dwell_rule_opp (comparator_delay     Four OPP diode units, transmission-gate select. See the
+       multiplies their Miller load on CMP, about with OPP high at ss_cold)                 results table.
+       1.36 us of delay against 1.333 us.
+D36    MA against MB and the dividers cannot      make review-vrc (30 mismatch draws at tt  MA and MB as stacks of units, rppd dividers. Sigma 0.79 %
+       reach the plan's mismatch at the implied   and ff_cold); opp_trip_power              at tt and 0.85 % at ff_cold at 3.6 V.
+       sizes (1.2 % sigma, over 4 % at 3 sigma).
+D37    The no-trip cases at 3.6 V (100 mA with    channel_opp at every corner, nominal      The channel cases run on the nominal sample. The
+       OPP toggled, 101 mA at the end of the      sample; datasheet, section 4              datasheet states the mode change and VIN ramps only below
+       ramp) lie inside the window that the                                                 85 % of P_TH / VIN. The cases with the worst trip sample
+       budgets allow (down to 99 mA).                                                       were not run.
+D38    A missing VREF trips at once, a VREF at    VREF pull-down of about 30 nA (design     Pull-down fitted, so an open pin trips in the over-power
+       2.0 V sets the trip near 200 mA.           notes, section 8.2); datasheet, section   mode and FAULT reports it. No window detector: a wrong
+                                                  4                                         VREF, as a wrong ITRIP, is the chip's to prevent. No
+                                                                                            channel case with VREF at 0 V or open was run.
+D39    A1's plant gain moves 3.7 times over the   vrc_a1_phase_margin and                   See the results table. make review-vrc gave 50.7 to 82.1
+       corners (minor), so the loop is checked    vrc_a2_phase_margin (vrc_loop at every    deg for A1 and 56.0 to 62.8 deg for A2.
+       at ff_cold as well as ss_hot.              corner)
+D40    MIN's cascode bias was not given (minor).  spice/vrc.spice; make review-vrc          Two PMOS diodes under VIN, the upper at the ITRIP diode's
+                                                                                            density.
+D41    The headroom table left out ss_hot, where  make review-vrc (vrc_tb at ss_hot)        VG 2.65 V at ss_hot and VIN 3.0 V with W/L 0.175.
+       VG reaches 2.58 V at 3.0 V (minor).
+=====  =========================================  ========================================  ===========================================================

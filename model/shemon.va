@@ -6,12 +6,12 @@
 `include "constants.vams"
 
 module shemon(VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
-              CODE0, ISENSE, IBIAS, ITRIP);
+              CODE0, ISENSE, IBIAS, ITRIP, OPP, VREF);
 
     inout VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
-          CODE0, ISENSE, IBIAS, ITRIP;
+          CODE0, ISENSE, IBIAS, ITRIP, OPP, VREF;
     electrical VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
-               CODE0, ISENSE, IBIAS, ITRIP;
+               CODE0, ISENSE, IBIAS, ITRIP, OPP, VREF;
 
     // gate (1 V on), comparator and latch states, each 0 to 1 V
     electrical gate, trip, latch;
@@ -39,13 +39,21 @@ module shemon(VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
     parameter real delay      = 0.1e-6  from (0:inf);   // s, to half swing
     parameter real width      = 2.0e-9  from (0:inf);   // A, decision width
 
+    // over-power reference, a share of the over-current one
+    parameter real vref_nominal   = 1.2 from (0:inf);   // V at VREF
+    parameter real vin_nominal    = 3.3 from (0:inf);   // V at VIN
+    parameter real vrc_gain       = 1.0 from (0:inf);   // at the nominal VIN and VREF
+    parameter real vrc_slope      = 0.0;                // 1/V of VIN above vin_nominal
+    parameter real vrc_vref_slope = 0.0;                // 1/V of VREF above vref_nominal
+
     // pins
     parameter real r_itrip    = 80.0e3  from (0:inf);   // ohm, PMOS diode on ITRIP
     parameter real r_ibias    = 70.0e3  from (0:inf);   // ohm, NMOS diode on IBIAS
     parameter real r_logic    = 1.0e3   from (0:inf);   // ohm, FAULT driver
     parameter real tau_latch  = 10.0e-9 from (0:inf);   // s
 
-    real drive, dvdd, en_on, test_on, code, itrip, load, sense, dac, cmp;
+    real drive, dvdd, en_on, test_on, opp_on, code, itrip, load, sense, dac, cmp;
+    real vin_level, vref_level, power_share, reference;
     real trip_target, set, reset, hold, latch_target;
 
     analog function real logic;
@@ -60,6 +68,7 @@ module shemon(VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
         dvdd    = V(DVDD, VSS);
         en_on   = logic(V(EN, VSS), dvdd) * logic(dvdd, 1.2);
         test_on = logic(V(TEST, VSS), dvdd) * logic(dvdd, 1.2);
+        opp_on  = logic(V(OPP, VSS), dvdd) * logic(dvdd, 1.2);
         code    = 16 * logic(V(CODE4, VSS), dvdd) + 8 * logic(V(CODE3, VSS), dvdd)
                 + 4 * logic(V(CODE2, VSS), dvdd) + 2 * logic(V(CODE1, VSS), dvdd)
                 + logic(V(CODE0, VSS), dvdd);
@@ -86,9 +95,20 @@ module shemon(VIN, VOUT, VSS, DVDD, EN, FAULT, TEST, CODE4, CODE3, CODE2, CODE1,
         sense = gain * load + quad * load * load + offset * V(gate, VSS) + dac;
         I(ISENSE, VSS) <+ sense * (1.0 + lambda * (V(ISENSE, VSS) - vfit));
 
+        // comparator reference, ITRIP or its over-power share
+        // In load current the trip is about threshold x ITRIP / (copy x gain)
+        // times power_share. VIN is floored at 1 V to keep the share finite
+        // while the supply ramps up.
+        vin_level  = max(V(VIN, VSS), 1.0);
+        vref_level = V(VREF, VSS);
+        power_share = (vref_level / vref_nominal) * (vin_nominal / vin_level) * vrc_gain
+                    * (1.0 + vrc_slope * (vin_level - vin_nominal)
+                           + vrc_vref_slope * (vref_level - vref_nominal));
+        reference = threshold * itrip * (1.0 - opp_on + opp_on * power_share);
+
         // comparator on the 1:10 copy, hysteresis by positive feedback
         cmp = copy * sense;
-        trip_target = 0.5 * (1.0 + tanh((cmp - threshold * itrip
+        trip_target = 0.5 * (1.0 + tanh((cmp - reference
                       + hysteresis * V(trip, VSS)) / width));
         I(trip, VSS) <+ V(trip, VSS) - trip_target;
         I(trip, VSS) <+ delay / ln(2.0) * ddt(V(trip, VSS));

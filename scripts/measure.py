@@ -511,7 +511,11 @@ CODE_MARGIN = 0.05 * US
 
 
 def test_trip(folder, dvdd):
-    data = read_raw(folder / "test_trip.raw")
+    return search_figures(read_raw(folder / "test_trip.raw"), dvdd)
+
+
+def search_figures(data, dvdd):
+    """Test-mode trip and load trip of one run of the test_trip body."""
     time = vector(data, "time")
     gate = vector(data, "v(xdut.xchannel.gate)")
     fault = vector(data, "v(fault)")
@@ -581,7 +585,10 @@ def test_trip(folder, dvdd):
 # ------------------------------------------------------------------------------
 
 def quiescent(folder):
-    data = read_raw(folder / "quiescent.raw")
+    return quiescent_figures(read_raw(folder / "quiescent.raw"))
+
+
+def quiescent_figures(data):
     time = vector(data, "time")
     end = time[-1]
     gate = vector(data, "v(xdut.xchannel.gate)")
@@ -926,6 +933,352 @@ def channel_shorts(folder, dvdd):
 
 
 # ------------------------------------------------------------------------------
+# Over-power mode
+# ------------------------------------------------------------------------------
+
+POWER_NOMINAL = 0.396
+VREF_NOMINAL = 1.2
+ITRIP_NOMINAL = 12e-6
+ITRIP_VECTOR = "i(@iitrip[current])"
+
+
+def power_threshold(vref, itrip):
+    """P_TH in W for the VREF and ITRIP that the testbench applies."""
+    if vref <= 0 or itrip <= 0:
+        raise MeasureError(f"VREF {vref:g} V and ITRIP {itrip:g} A must both be positive")
+    return POWER_NOMINAL * (vref / VREF_NOMINAL) * (itrip / ITRIP_NOMINAL)
+
+
+def opp_high(time, opp, start, stop, dvdd, event):
+    """Fail unless OPP is high over [start, stop]."""
+    lowest = float(np.min(window(time, opp, start, stop)))
+    if lowest < dvdd / 2:
+        raise MeasureError(f"OPP at {lowest:.3f} V between {start / US:.2f} and {stop / US:.2f} us, "
+                           f"so the over-power mode was not selected for {event}")
+
+
+def opp_trip(folder, dvdd):
+    data = read_raw(folder / "opp_trip.raw")
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+    enable_edge = crossing(time, vector(data, "v(en)"), dvdd / 2, rising=True)
+    move = load_leaves(time, load, TURN_ON_LOAD)
+    gate_low(time, gate, move, "the load left its turn-on level")
+    if at(time, vector(data, "v(fault)"), move) > dvdd / 2:
+        raise MeasureError("FAULT already high when the load leaves its turn-on level")
+    edge = fault_edge(data, dvdd, after=move)
+    gate_low_over(time, gate, move, edge - US, "the ramp")
+    opp_high(time, vector(data, "v(opp)"), enable_edge, edge, dvdd, "the turn-on and the ramp")
+
+    vin = at(time, vector(data, "v(vin)"), edge)
+    current = at(time, load, edge)
+    threshold = power_threshold(at(time, vector(data, "v(vref_set)"), edge),
+                                at(time, vector(data, ITRIP_VECTOR), edge))
+    return {"power_error_pct": 100.0 * (vin * current / threshold - 1.0),
+            "trip_ma": 1e3 * current, "threshold_ma": 1e3 * threshold / vin,
+            "power_mw": 1e3 * vin * current, "vin_v": vin, "fault_us": edge / US}
+
+
+def opp_vref(folder, dvdd, stages=3):
+    """Over-power trips at three VREF levels in one run, EN cycled between.
+
+    Each trip's load power is taken against P_TH at its own VREF, and the
+    proportionality error of the first and last trips against the middle one
+    (VREF 1.2 V) is the figure: VREF moves the trip by exactly its own ratio
+    when it is 0. A trip missing from its stage fails.
+    """
+    data = read_raw(folder / "opp_vref.raw")
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+    fault = vector(data, "v(fault)")
+    enable = vector(data, "v(en)")
+    opp = vector(data, "v(opp)")
+
+    rises = []
+    after = None
+    while len(rises) < stages:
+        try:
+            edge = crossing(time, enable, dvdd / 2, rising=True, after=after)
+        except MeasureError:
+            break
+        rises.append(edge)
+        after = edge + US
+    if len(rises) != stages:
+        raise MeasureError(f"{len(rises)} EN rising edges, {stages} expected")
+
+    trips = []
+    for index, rise in enumerate(rises):
+        level = at(time, load, rise + 10 * US)
+        move = load_leaves(time, load, level + 1e-4, after=rise)
+        gate_low(time, gate, move, f"stage {index + 1}'s load left {1e3 * level:.0f} mA")
+        if at(time, fault, move) > dvdd / 2:
+            raise MeasureError(f"FAULT already high when stage {index + 1}'s ramp begins")
+        edge = fault_edge(data, dvdd, after=move)
+        if index + 1 < stages and edge > rises[index + 1]:
+            raise MeasureError(f"stage {index + 1} ended without a trip")
+        gate_low_over(time, gate, move, edge - US, f"stage {index + 1}'s ramp")
+        opp_high(time, opp, rise, edge, dvdd, f"stage {index + 1}")
+        vref = at(time, vector(data, "v(vref_set)"), edge)
+        power = at(time, vector(data, "v(vin)"), edge) * at(time, load, edge)
+        threshold = power_threshold(vref, at(time, vector(data, ITRIP_VECTOR), edge))
+        trips.append((vref, power, threshold))
+
+    middle = stages // 2
+    reference = trips[middle][1] / trips[middle][0]
+    figures = {}
+    worst = 0.0
+    for index, (vref, power, threshold) in enumerate(trips):
+        tag = f"{round(100 * vref):d}"
+        figures[f"power_error_pct_{tag}"] = 100.0 * (power / threshold - 1.0)
+        if index != middle:
+            error = 100.0 * (power / vref / reference - 1.0)
+            figures[f"proportion_error_pct_{tag}"] = error
+            if abs(error) > abs(worst):
+                worst = error
+    return {"proportion_error_pct": worst, **figures}
+
+
+def opp_step(folder, dvdd):
+    data = read_raw(folder / "opp_step.raw")
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+    step = load_leaves(time, load, float(load[0]))
+    gate_low(time, gate, step, "the step")
+    if at(time, vector(data, "v(fault)"), step) > dvdd / 2:
+        raise MeasureError("FAULT already high before the step")
+    enable_edge = crossing(time, vector(data, "v(en)"), dvdd / 2, rising=True)
+    opp_high(time, vector(data, "v(opp)"), enable_edge, time[-1], dvdd, "the turn-on and the step")
+
+    vin = at(time, vector(data, "v(vin)"), step)
+    threshold = power_threshold(at(time, vector(data, "v(vref_set)"), step),
+                                at(time, vector(data, ITRIP_VECTOR), step)) / vin
+    if float(np.max(load)) <= threshold:
+        raise MeasureError(f"the step never passes the over-power threshold of {1e3 * threshold:.1f} mA")
+    supply = -vector(data, "i(vvin)")
+    cross = crossing(time, load, threshold, rising=True, after=step)
+    off = crossing(time, supply, 0.010, rising=False, after=cross)
+    return {"response_us": (off - cross) / US, "threshold_ma": 1e3 * threshold,
+            "fault_us": (fault_edge(data, dvdd, after=step) - cross) / US}
+
+
+# Event times of the over-power channel testbench, in us; the deck holds the
+# same values. Each ramp is (start, stop, end of its hold).
+OPP_CHANNEL = {"en_on": 20, "toggles": 100, "toggles_end": 138, "ramp_oc": (165, 175, 200),
+               "opp_on": 232, "ramp_opp": (240, 250, 275), "step": 275, "fall": 286,
+               "en_off": 300, "en_back": 310, "end": 395}
+OPP_TOGGLES = 4
+RAMP_VOLTS = 0.6
+RAMP_TOLERANCE = 0.05
+SUPPLY_RANGE = (3.0, 3.6)
+REFERENCE_LAG = 10 * US
+REFERENCE_SETTLED = 2 * US
+REFERENCE_TOLERANCE = 0.02
+REFERENCE_VECTORS = tuple(f"i(@n.xdut.xchannel.xcomp.xodiode{unit}.nsg13_hv_pmos[ids])" for unit in range(1, 5))
+
+
+def edges(time, value, level, start, stop):
+    """Number of crossings of level, either way, within [start, stop]."""
+    above = window(time, value, start, stop) > level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def span(time, value, start, stop):
+    """Points of value over [start, stop], with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([at(time, value, start)], value[inside], [at(time, value, stop)])))
+
+
+def reference_settling(time, reference, stop, hold_end):
+    """Settled reference and the largest departure from it, from the lag on.
+
+    The settled value is the average over the last 2 us of the hold, and the
+    departure is taken from 10 us after the ramp's end to the end of the hold.
+    """
+    instants, values = span(time, reference, hold_end - REFERENCE_SETTLED, hold_end)
+    settled = float(np.trapezoid(values, instants) / REFERENCE_SETTLED)
+    if settled <= 0:
+        raise MeasureError(f"over-power reference {1e6 * settled:.3f} uA after the ramp (reversed sign)")
+    _, values = span(time, reference, stop + REFERENCE_LAG, hold_end)
+    return settled, float(np.max(np.abs(values - settled)))
+
+
+def opp_ramp(case, mode, reference):
+    """Checks of one VIN ramp at 95 mA, in the mode named oc or opp."""
+    start, stop, hold_end = (value * US for value in OPP_CHANNEL[f"ramp_{mode}"])
+    time = case.time
+    vin = case.v("v(vin)")
+    before, after = at(time, vin, start), at(time, vin, stop)
+    case.results[f"opp_ramp_{mode}_from_v"] = before
+    case.results[f"opp_ramp_{mode}_to_v"] = after
+    low, high = SUPPLY_RANGE
+    case.check(f"ramp_{mode}_across_range",
+               abs(abs(after - before) - RAMP_VOLTS) <= RAMP_TOLERANCE
+               and min(before, after) >= low - RAMP_TOLERANCE and max(before, after) <= high + RAMP_TOLERANCE)
+    opp = window(time, case.v("v(opp)"), start, hold_end)
+    selected = bool(np.all(opp > case.dvdd / 2)) if mode == "opp" else bool(np.all(opp < case.dvdd / 2))
+    case.check(f"ramp_{mode}_mode_held", selected)
+    case.check(f"ramp_{mode}_on_before", case.gate_on(start))
+    case.check(f"ramp_{mode}_no_trip", case.fault_low(start, hold_end)
+               and float(np.max(window(time, case.v("v(xdut.xchannel.gate)"), start, hold_end))) <= GATE_ON_MAX)
+    settled, departure = reference_settling(time, reference, stop, hold_end)
+    case.results[f"opp_ramp_{mode}_reference_ua"] = 1e6 * settled
+    case.results[f"opp_ramp_{mode}_departure_ua"] = 1e6 * departure
+    case.check(f"ramp_{mode}_reference_settled", departure <= REFERENCE_TOLERANCE * settled)
+
+
+def opp_case(folder, dvdd):
+    case = Scenario(folder, "opp", dvdd)
+    t = {key: (value * US if not isinstance(value, tuple) else value) for key, value in OPP_CHANNEL.items()}
+    time = case.time
+    gate = case.v("v(xdut.xchannel.gate)")
+    opp = case.v("v(opp)")
+    reference = sum(case.v(name) for name in REFERENCE_VECTORS)
+
+    case.check("off_at_power_up", case.switch_off(0, t["en_on"]))
+    case.check("no_trip_at_turn_on", case.fault_low(t["en_on"], t["toggles"]))
+    case.check("on_before_toggles", case.gate_on(t["toggles"] - US) and case.output_up(t["toggles"] - US))
+    case.check("opp_toggled", edges(time, opp, dvdd / 2, t["toggles"] - US, t["toggles_end"]) == OPP_TOGGLES)
+    case.check("toggles_no_trip", case.fault_low(t["toggles"] - US, t["toggles_end"]))
+    highest = float(np.max(window(time, gate, t["toggles"] - US, t["toggles_end"])))
+    case.results["opp_toggle_gate_max_v"] = highest
+    case.check("toggles_gate_held", highest <= GATE_ON_MAX)
+
+    opp_ramp(case, "oc", reference)
+    opp_ramp(case, "opp", reference)
+
+    case.check("on_before_step", case.gate_on(t["step"]) and case.fault_low(t["opp_on"], t["step"]))
+    case.check("opp_high_at_step", at(time, opp, t["step"]) > dvdd / 2)
+    vin = at(time, case.v("v(vin)"), t["step"])
+    threshold = power_threshold(at(time, case.v("v(vref_set)"), t["step"]),
+                                at(time, case.v(ITRIP_VECTOR), t["step"])) / vin
+    case.results["opp_step_threshold_ma"] = 1e3 * threshold
+    try:
+        cross = crossing(time, case.v("v(lset)"), threshold, rising=True, after=t["step"])
+        edge = fault_edge(case.data, dvdd, after=t["step"])
+        case.results["opp_trip_delay_us"] = (edge - cross) / US
+        case.check("trip_on_step", edge - cross <= 5 * US)
+        supply = -case.v("i(vvin)")
+        case.check("switch_off_after_trip",
+                   bool(np.all(window(time, supply, cross + 5 * US, t["en_off"]) < 0.010)))
+    except MeasureError:
+        case.check("trip_on_step", False)
+        case.check("switch_off_after_trip", False)
+    case.check("latched", case.fault_high(t["fall"] + 2 * US, t["en_off"])
+               and bool(np.all(window(time, gate - case.v("v(vin)"), t["fall"], t["en_off"]) > -0.3)))
+    case.check("fault_clears_with_en_low", case.fault_low(t["en_off"] + 3 * US, t["en_back"]))
+    case.check("restart_without_trip", case.fault_low(t["en_back"], t["end"]))
+    case.check("on_after_restart", case.output_up(t["end"]) and case.gate_on(t["end"]))
+    return case.results
+
+
+def test_trip_opp(folder, dvdd):
+    data = read_raw(folder / "test_trip.raw")
+    time = vector(data, "time")
+    enable_edge = crossing(time, vector(data, "v(en)"), dvdd / 2, rising=True)
+    opp_high(time, vector(data, "v(opp)"), enable_edge, time[-1], dvdd, "the search and the load ramp")
+    return search_figures(data, dvdd)
+
+
+def quiescent_opp(folder, dvdd):
+    data = read_raw(folder / "quiescent_opp.raw")
+    time = vector(data, "time")
+    end = time[-1]
+    opp_high(time, vector(data, "v(opp)"), end - 10 * US, end, dvdd, "the quiescent window")
+    figures = quiescent_figures(data)
+    reference = 1e6 * average(time, np.abs(vector(data, "i(vvref)")), end - 10 * US, end)
+    figures["iq_ua"] += reference
+    figures["vref_ua"] = reference
+    return figures
+
+
+def channel_opp(folder, dvdd):
+    return with_failed_checks(opp_case(folder, dvdd))
+
+
+# ------------------------------------------------------------------------------
+# VIN slew while on
+# ------------------------------------------------------------------------------
+
+SLEW_LOW = 3.02
+SLEW_HIGH = 3.58
+SLEW_ON = 10 * US
+
+
+def rising_ramps(time, vin, after):
+    """(start, slew in V/us) of each rise of VIN from 3.02 V after 'after'.
+
+    The slew is the least-squares slope over the points between 3.02 and
+    3.58 V, so a ramp that the run's end cuts short still has one.
+    """
+    ramps = []
+    start = after
+    while True:
+        try:
+            low = crossing(time, vin, SLEW_LOW, rising=True, after=start)
+        except MeasureError:
+            return ramps
+        try:
+            high = crossing(time, vin, SLEW_HIGH, rising=True, after=low)
+        except MeasureError:
+            high = float(time[-1])
+        inside = (time >= low) & (time <= high) & (vin >= SLEW_LOW) & (vin <= SLEW_HIGH)
+        if inside.sum() < 2:
+            raise MeasureError(f"too few points on the VIN ramp at {low / US:.2f} us")
+        slope = np.polyfit(time[inside], vin[inside], 1)[0]
+        if slope <= 0:
+            raise MeasureError(f"VIN falls on the ramp at {low / US:.2f} us")
+        ramps.append((low, slope * US))
+        if high >= time[-1]:
+            return ramps
+        start = high
+
+
+def opp_slew(folder, dvdd):
+    data = read_raw(folder / "opp_slew.raw")
+    time = vector(data, "time")
+    vin = vector(data, "v(vin)")
+    load = vector(data, "v(lset)")
+    gate = vector(data, "v(xdut.xchannel.gate)")
+    opp = window(time, vector(data, "v(opp)"), SLEW_ON, time[-1])
+    if np.all(opp > dvdd / 2):
+        mode = 1
+    elif np.all(opp < dvdd / 2):
+        mode = 0
+    else:
+        raise MeasureError("OPP changes during the run, so the mode is not one")
+
+    move = load_leaves(time, load, TURN_ON_LOAD)
+    gate_low(time, gate, move, "the load rose to 100 mA")
+    if at(time, vector(data, "v(fault)"), move) > dvdd / 2:
+        raise MeasureError("FAULT already high when the load rises to 100 mA")
+    ramps = rising_ramps(time, vin, move)
+    try:
+        edge = fault_edge(data, dvdd, after=move)
+    except MeasureError:
+        edge = None
+    if edge is not None and (not ramps or edge < ramps[0][0]):
+        raise MeasureError(f"FAULT rose at {edge / US:.2f} us, before the first VIN ramp")
+    if not ramps:
+        raise MeasureError("no VIN ramp after the load rose")
+    passed = [slew for start, slew in ramps if edge is None or start < edge]
+    if edge is not None:
+        tripped = passed.pop()
+        if not passed:
+            raise MeasureError(f"the first ramp ({tripped:.4f} V/us) tripped, so the testbench needs lower slews")
+    gate_low_over(time, gate, move, (edge - US) if edge is not None else time[-1], "the ramps that did not trip")
+    figures = {"mode": mode, "largest_slew_v_per_us": max(passed), "ramps": len(passed),
+               "tripped": int(edge is not None)}
+    if edge is not None:
+        figures["trip_slew_v_per_us"] = tripped
+        figures["fault_us"] = edge / US
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -942,6 +1295,13 @@ BENCHES = {
     "channel_supplies": channel_supplies,
     "channel_shorts": channel_shorts,
     "sense_loop": lambda folder, dvdd: sense_loop(folder),
+    "opp_trip": opp_trip,
+    "opp_vref": opp_vref,
+    "opp_step": opp_step,
+    "channel_opp": channel_opp,
+    "test_trip_opp": test_trip_opp,
+    "quiescent_opp": quiescent_opp,
+    "opp_slew": opp_slew,
 }
 
 

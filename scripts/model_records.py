@@ -262,7 +262,7 @@ def trip_deck(header, nominal, samples, first):
     for k, sample in enumerate(samples, start=first):
         parameters = dict(nominal, **sample)
         lines += [
-            f"n{k} vin vout{k} 0 dvdd en fault{k} 0 0 0 0 0 0 isense{k} ibias{k} itrip{k} m{k}",
+            f"n{k} vin vout{k} 0 dvdd en fault{k} 0 0 0 0 0 0 isense{k} ibias{k} itrip{k} 0 vref m{k}",
             f"bl{k} vout{k} 0 i = v(lset) * max(0, min(1, v(vout{k}) / 0.3))",
             f"cl{k} vout{k} 0 100n",
             f"ra{k} adc isense{k} 1k",
@@ -481,7 +481,7 @@ def render(sense, trip, commit):
     if timing:
         out += ["3 Run times", "===========", "",
                 "The run times on this machine are given in the next table. The model_check",
-                "runs that fit the parameters come on top, about 1.5 minutes a corner.", ""]
+                "runs that fit the parameters come on top, about 3 minutes a corner.", ""]
         out += table(("Record", "Seconds"), timing)
         out.append("")
     return "\n".join(out)

@@ -176,11 +176,63 @@ def test_trip_plot(folder, out, dvdd=1.2):
     figure.savefig(out, dpi=80)
 
 
+P_TH = 0.396
+
+
+def supply_points(entries, to_current=None):
+    """(VIN, figure) of each run of a row taken at several VIN, sorted by VIN.
+
+    Each entry's place must read 'CORNER vdd=V'. to_current, if given, turns a
+    figure into the trip current at that VIN.
+    """
+    points = []
+    for where, value, _, _ in entries:
+        fields = dict(part.split("=", 1) for part in where.split()[1:] if "=" in part)
+        if "vdd" not in fields:
+            raise measure.MeasureError(f"no supply in '{where}'")
+        try:
+            vin = float(fields["vdd"])
+        except ValueError:
+            raise measure.MeasureError(f"unreadable supply in '{where}'") from None
+        points.append((vin, to_current(vin, value) if to_current else value))
+    if len(points) < 2:
+        raise measure.MeasureError("fewer than two supply points")
+    return sorted(points)
+
+
+def power_trip_ma(vin, error_pct):
+    """Trip current in mA from the power error at the trip, in %."""
+    return (1 + error_pct / 100) * P_TH / vin * 1e3
+
+
+def trip_supply_plot(values_csv, out):
+    values = tables.read_values(values_csv)
+    if not values.get("trip_supply") or not values.get("opp_supply_tracking"):
+        raise measure.MeasureError(f"{values_csv}: no trip_supply or opp_supply_tracking figures")
+    current = supply_points(values["trip_supply"])
+    power = supply_points(values["opp_supply_tracking"], power_trip_ma)
+    vin = np.linspace(3.0, 3.6, 31)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(vin, np.full_like(vin, 120.0), color="grey", linewidth=0.8, linestyle="--")
+    axis.plot(vin, P_TH / vin * 1e3, color="grey", linewidth=0.8, linestyle=":")
+    axis.plot(*zip(*current), "o-", label="OPP low, over-current")
+    axis.plot(*zip(*power), "s-", label="OPP high, over-power")
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("trip by load (mA)")
+    axis.legend(fontsize=7)
+    axis.grid(True)
+    figure.suptitle("trip_dc and opp_trip at tt, nominal sample; dashed 120 mA, dotted 396 mW / VIN",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def run_plots(spec, out):
     sense_corners_plot(spec / "sense_dc", out / "sense_corners.png")
     trip_spread_plot(spec / "values.csv", out / "trip_spread.png")
     step_plot(spec / "trip_step" / "tt", out / "trip_step.png")
     test_trip_plot(spec / "test_trip" / "tt", out / "test_trip.png")
+    trip_supply_plot(spec / "values.csv", out / "trip_supply.png")
 
 
 def main():

@@ -64,6 +64,9 @@ def main():
     init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(init, folder / ".spiceinit")
 
+    # Project-relative includes, as signoff resolves them
+    body = re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda match: match[1] + str(ROOT / match[2]),
+                  body, flags=re.MULTILINE | re.IGNORECASE)
     lines = [title] + header(args.corner, args.seed)
     lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in blocks]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)

@@ -510,3 +510,357 @@ def test_sense_loop_garbled_raw_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
         measure.sense_loop(folder)
+
+
+# ------------------------------------------------------------------------------
+# Over-power mode
+# ------------------------------------------------------------------------------
+
+import opp_cases  # noqa: E402
+
+
+def test_power_threshold_scales_with_vref_and_itrip():
+    assert measure.power_threshold(1.2, 12e-6) == pytest.approx(0.396, rel=1e-12)
+    assert measure.power_threshold(1.1, 12e-6) == pytest.approx(0.363, rel=1e-12)
+    assert measure.power_threshold(1.2, 6e-6) == pytest.approx(0.198, rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.power_threshold(-1.2, 12e-6)
+
+
+@pytest.mark.parametrize("source, vref, itrip", [
+    ("opp_trip_known.raw", 1.2, 12e-6),
+    ("opp_trip_scaled.raw", 1.3, 13e-6),
+])
+def test_opp_trip_known_answer(tmp_path, source, vref, itrip):
+    # FAULT rises at 127.5 us, where the ramp is at 116 + 0.4 x 35.5 mA; the
+    # power-up glitch on FAULT at 4 us must not be taken for the trip
+    figures = measure.opp_trip(case_folder(tmp_path, source, "opp_trip.raw"), 1.2)
+    threshold = 0.396 * (vref / 1.2) * (itrip / 12e-6)
+    assert figures["fault_us"] == pytest.approx(127.5, abs=1e-6)
+    assert figures["trip_ma"] == pytest.approx(130.2, abs=1e-6)
+    assert figures["power_error_pct"] == pytest.approx(100 * (2.998 * 0.1302 / threshold - 1), abs=1e-6)
+    assert figures["threshold_ma"] == pytest.approx(1e3 * threshold / 2.998, abs=1e-6)
+
+
+@pytest.mark.parametrize("source, message", [
+    ("opp_trip_opp_low.raw", "over-power mode was not selected"),
+    ("opp_trip_opp_late.raw", "OPP at 0.000 V between 12.01"),
+    ("opp_trip_no_fault.raw", "no rising crossing"),
+    ("opp_trip_reversed.raw", "FAULT already high"),
+])
+def test_opp_trip_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "opp_trip.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.opp_trip(folder, 1.2)
+    result = run_cli("opp_trip", folder)
+    assert result.returncode == 1
+    assert "power_error_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["v(vref_set)", opp_cases.ITRIP, "cut"])
+def test_opp_trip_missing_or_garbled_fails(tmp_path, damage):
+    text = (CASES / "opp_trip_known.raw").read_text()
+    text = text[: len(text) // 2] if damage == "cut" else text.replace(f"\t{damage}\t", "\tv(other)\t")
+    (tmp_path / "opp_trip.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.opp_trip(tmp_path, 1.2)
+    result = run_cli("opp_trip", tmp_path)
+    assert result.returncode == 1
+    assert "power_error_pct" not in result.stdout
+
+
+def test_opp_step_known_answer(tmp_path):
+    # at 3.6 V the load passes 110 mA at 90 + 50/180 us; the switch current
+    # passes 10 mA at 91.5 + 0.5 x 230/238 us
+    figures = measure.opp_step(case_folder(tmp_path, "opp_step_known.raw", "opp_step.raw"), 1.2)
+    cross = 90 + 50 / 180
+    assert figures["threshold_ma"] == pytest.approx(110.0, abs=1e-6)
+    assert figures["response_us"] == pytest.approx(91.5 + 0.5 * 230 / 238 - cross, abs=1e-6)
+    assert figures["fault_us"] == pytest.approx(91.0 - cross, abs=1e-6)
+
+
+@pytest.mark.parametrize("source, message", [
+    ("opp_step_under.raw", "never passes the over-power threshold of 110.0 mA"),
+    ("opp_step_opp_low.raw", "over-power mode was not selected"),
+    ("opp_step_fault_before.raw", "FAULT already high before the step"),
+    ("opp_step_never_off.raw", "no falling crossing of 0.01"),
+])
+def test_opp_step_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "opp_step.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.opp_step(folder, 1.2)
+    result = run_cli("opp_step", folder)
+    assert result.returncode == 1
+    assert "response_us" not in result.stdout
+
+
+def test_opp_step_missing_raw_fails(tmp_path):
+    result = run_cli("opp_step", tmp_path)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
+
+
+def tail_departure(mode, amplitudes, constant, reference=11e-6):
+    """Settled reference and its departure 10 us after one ramp of a channel_opp case.
+
+    Each ramp's tail multiplies the reference from its end on. The settled
+    value is the trapezoid over the case's 1 us points in the hold's last 2 us.
+    """
+    stops = [measure.OPP_CHANNEL["ramp_oc"][1], measure.OPP_CHANNEL["ramp_opp"][1]]
+    _, stop, hold_end = measure.OPP_CHANNEL[f"ramp_{mode}"]
+
+    def value(instant):
+        tails = [1 + share * np.exp(-(instant - end) / constant)
+                 for share, end in zip(amplitudes, stops) if instant >= end]
+        return reference * np.prod(tails)
+
+    settled = 0.25 * value(hold_end - 2) + 0.5 * value(hold_end - 1) + 0.25 * value(hold_end)
+    return settled, abs(value(stop + 10) - settled)
+
+
+def test_channel_opp_known_answer(tmp_path):
+    figures = measure.channel_opp(case_folder(tmp_path, "channel_opp_known.raw", "channel_opp.raw"), 1.2)
+    assert figures["failed_checks"] == 0
+    # 12 uA x 3.3 V / 3.6 V over the four diode units after each ramp to 3.6 V
+    for mode in ("oc", "opp"):
+        settled, departure = tail_departure(mode, (0.05, -0.05), 2.0)
+        assert figures[f"opp_ramp_{mode}_reference_ua"] == pytest.approx(1e6 * settled, rel=1e-6)
+        assert figures[f"opp_ramp_{mode}_departure_ua"] == pytest.approx(1e6 * departure, rel=1e-6)
+        assert figures[f"opp_ramp_{mode}_from_v"] == pytest.approx(3.0, abs=1e-9)
+        assert figures[f"opp_ramp_{mode}_to_v"] == pytest.approx(3.6, abs=1e-9)
+    # FAULT rises at 275.95 us, the load passes 110 mA at 275 + 15/145 us
+    assert figures["opp_step_threshold_ma"] == pytest.approx(110.0, abs=1e-6)
+    assert figures["opp_trip_delay_us"] == pytest.approx(275.95 - (275 + 15 / 145), abs=1e-6)
+
+
+@pytest.mark.parametrize("source, failed", [
+    ("channel_opp_slow.raw", ["opp_ramp_opp_reference_settled"]),
+    ("channel_opp_gate_bump.raw", ["opp_toggles_gate_held"]),
+    ("channel_opp_no_trip.raw", ["opp_trip_on_step", "opp_switch_off_after_trip", "opp_latched"]),
+])
+def test_channel_opp_failed_checks(tmp_path, source, failed):
+    figures = measure.channel_opp(case_folder(tmp_path, source, "channel_opp.raw"), 1.2)
+    assert sorted(name for name, value in figures.items() if value == 1 and name != "failed_checks"
+                  and not name.endswith(("_ua", "_ma", "_v", "_us"))) == sorted(failed)
+    assert figures["failed_checks"] == len(failed)
+
+
+def test_channel_opp_slow_departure(tmp_path):
+    # 10 % over after the ramp with a 10 us time constant is 3.68 % at 10 us
+    figures = measure.channel_opp(case_folder(tmp_path, "channel_opp_slow.raw", "channel_opp.raw"), 1.2)
+    settled, departure = tail_departure("opp", (0.05, 0.10), 10.0)
+    assert figures["opp_ramp_opp_departure_ua"] == pytest.approx(1e6 * departure, rel=1e-6)
+    assert departure > 0.02 * settled
+
+
+@pytest.mark.parametrize("first, second", [(0.015, -0.025), (-0.025, 0.015)])
+def test_reference_settling_either_sign(first, second):
+    time = np.arange(0.0, 26.5, 1.0) * 1e-6
+    reference = np.full_like(time, 10e-6)
+    reference[11] *= 1 + first
+    reference[14] *= 1 + second
+    settled, departure = measure.reference_settling(time, reference, 0.0, 25e-6)
+    assert settled == pytest.approx(10e-6, rel=1e-12)
+    assert departure == pytest.approx(0.25e-6, rel=1e-9)
+
+
+def test_reference_settling_reversed_sign_fails():
+    time = np.arange(0.0, 26.5, 1.0) * 1e-6
+    with pytest.raises(measure.MeasureError, match="reversed sign"):
+        measure.reference_settling(time, np.full_like(time, -10e-6), 0.0, 25e-6)
+
+
+def test_channel_opp_missing_reference_fails(tmp_path):
+    text = (CASES / "channel_opp_known.raw").read_text()
+    (tmp_path / "channel_opp.raw").write_text(text.replace(f"\t{opp_cases.REFERENCES[2]}\t", "\tv(other)\t"))
+    with pytest.raises(measure.MeasureError, match="not in the raw file"):
+        measure.channel_opp(tmp_path, 1.2)
+    result = run_cli("channel_opp", tmp_path)
+    assert result.returncode == 1
+    assert "failed_checks" not in result.stdout
+
+
+def test_channel_opp_garbled_fails(tmp_path):
+    text = (CASES / "channel_opp_known.raw").read_text()
+    (tmp_path / "channel_opp.raw").write_text(text[: len(text) // 3])
+    result = run_cli("channel_opp", tmp_path)
+    assert result.returncode == 1
+    assert "failed_checks" not in result.stdout
+
+
+def test_search_with_opp_known_answer(tmp_path):
+    figures = measure.test_trip_opp(case_folder(tmp_path, "test_trip_opp_known.raw", "test_trip.raw"), 1.2)
+    assert figures["trip_code"] == 24
+    assert figures["test_minus_load_ma"] == pytest.approx(117.5 - 119.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("source", ["test_trip_opp_low.raw", "test_trip_opp_dropped.raw"])
+def test_search_with_opp_low_fails(tmp_path, source):
+    folder = case_folder(tmp_path, source, "test_trip.raw")
+    with pytest.raises(measure.MeasureError, match="over-power mode was not selected"):
+        measure.test_trip_opp(folder, 1.2)
+    result = run_cli("test_trip_opp", folder)
+    assert result.returncode == 1
+    assert "test_minus_load_ma" not in result.stdout
+
+
+def test_search_with_opp_needs_opp_vector(tmp_path):
+    # the test_trip case itself has no OPP vector
+    folder = case_folder(tmp_path, "test_trip_known.raw", "test_trip.raw")
+    with pytest.raises(measure.MeasureError, match="not in the raw file"):
+        measure.test_trip_opp(folder, 1.2)
+
+
+def test_quiescent_opp_known_answer(tmp_path):
+    figures = measure.quiescent_opp(case_folder(tmp_path, "quiescent_opp_known.raw", "quiescent_opp.raw"), 1.2)
+    # 50 + 1 + 0.5 + 2 from VREF + 10 of IBIAS
+    assert figures["iq_ua"] == pytest.approx(63.5, abs=1e-6)
+    assert figures["vref_ua"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("source, message", [
+    ("quiescent_opp_low.raw", "over-power mode was not selected"),
+    ("quiescent_opp_gate_high.raw", "GATE reached 2.000 V"),
+])
+def test_quiescent_opp_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "quiescent_opp.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.quiescent_opp(folder, 1.2)
+    result = run_cli("quiescent_opp", folder)
+    assert result.returncode == 1
+    assert "iq_ua" not in result.stdout
+
+
+@pytest.mark.parametrize("source, mode, largest, tripped", [
+    ("opp_slew_known.raw", 1, 0.1, 1),
+    ("opp_slew_no_trip.raw", 0, 0.2, 0),
+])
+def test_opp_slew_known_answer(tmp_path, source, mode, largest, tripped):
+    figures = measure.opp_slew(case_folder(tmp_path, source, "opp_slew.raw"), 1.2)
+    assert figures["mode"] == mode
+    assert figures["largest_slew_v_per_us"] == pytest.approx(largest, rel=1e-6)
+    assert figures["tripped"] == tripped
+    if tripped:
+        # FAULT rises 1 us into the 0.2 V/us ramp, before VIN reaches 3.54 V
+        assert figures["trip_slew_v_per_us"] == pytest.approx(0.2, rel=1e-6)
+        assert figures["fault_us"] == pytest.approx(161.0, abs=1e-6)
+    else:
+        assert "trip_slew_v_per_us" not in figures
+
+
+@pytest.mark.parametrize("source, message", [
+    ("opp_slew_first.raw", "the first ramp (0.0500 V/us) tripped"),
+    ("opp_slew_before.raw", "before the first VIN ramp"),
+    ("opp_slew_mode_change.raw", "OPP changes during the run"),
+])
+def test_opp_slew_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "opp_slew.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.opp_slew(folder, 1.2)
+    result = run_cli("opp_slew", folder)
+    assert result.returncode == 1
+    assert "largest_slew_v_per_us" not in result.stdout
+
+
+def slew_runs(folder, skip=None):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
+        for mode in (0, 1):
+            if (corner, mode) == skip:
+                continue
+            run = folder / f"{corner}_mode_{mode}.0"
+            run.mkdir(parents=True)
+            largest = 0.2 - 0.1 * mode
+            trip = "" if corner == "tt" else f"trip_slew_v_per_us = {1.25 * largest:g}\n"
+            (run / "post.log").write_text(f"mode = {mode}\nlargest_slew_v_per_us = {largest:g}\n"
+                                          f"ramps = 5\ntripped = {int(corner != 'tt')}\n{trip}")
+    return folder
+
+
+def test_slew_table(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import opp_slew
+    out = tmp_path / "opp_slew.csv"
+    assert opp_slew.main([str(slew_runs(tmp_path / "runs")), "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "corner,mode,largest_slew_v_per_us,trip_slew_v_per_us"
+    assert lines[1:3] == ["tt,over-current,0.2000,", "tt,over-power,0.1000,"]
+    assert lines[3] == "ss_hot,over-current,0.2000,0.2500"
+    assert len(lines) == 11
+
+
+def test_slew_table_missing_run_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import opp_slew
+    out = tmp_path / "opp_slew.csv"
+    assert opp_slew.main([str(slew_runs(tmp_path / "runs", skip=("ff_cold", 1))), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("bench, source, target, figure", [
+    ("quiescent_opp", "quiescent_opp_known.raw", "quiescent_opp.raw", "iq_ua"),
+    ("opp_slew", "opp_slew_known.raw", "opp_slew.raw", "largest_slew_v_per_us"),
+    ("opp_step", "opp_step_known.raw", "opp_step.raw", "response_us"),
+])
+@pytest.mark.parametrize("damage", ["vector", "cut"])
+def test_opp_missing_or_garbled_fails(tmp_path, bench, source, target, figure, damage):
+    text = (CASES / source).read_text()
+    if damage == "cut":
+        text = text[: len(text) // 2]
+    else:
+        text = text.replace("\tv(opp)\t", "\tv(other)\t")
+    (tmp_path / target).write_text(text)
+    result = run_cli(bench, tmp_path)
+    assert result.returncode == 1
+    assert figure not in result.stdout
+    assert f"measure: {bench}:" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Over-power trips against VREF
+# ------------------------------------------------------------------------------
+
+def test_opp_vref_first_stage_worst(tmp_path):
+    # 111.1 mA at 1.1 V is +1.0 % per volt of VREF against 120 mA at 1.2 V,
+    # 129.35 mA at 1.3 V is -0.5 %
+    folder = case_folder(tmp_path, "opp_vref_first_worst.raw", "opp_vref.raw")
+    figures = measure.opp_vref(folder, 1.2)
+    assert figures["proportion_error_pct_110"] == pytest.approx(1.0, abs=0.02)
+    assert figures["proportion_error_pct_130"] == pytest.approx(-0.5, abs=0.02)
+    assert figures["proportion_error_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figures["power_error_pct_120"] == pytest.approx(0.0, abs=0.02)
+    assert figures["power_error_pct_110"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_opp_vref_last_stage_worst(tmp_path):
+    # 109.45 mA at 1.1 V is -0.5 %, 131.3 mA at 1.3 V is +1.0 %
+    folder = case_folder(tmp_path, "opp_vref_last_worst.raw", "opp_vref.raw")
+    figures = measure.opp_vref(folder, 1.2)
+    assert figures["proportion_error_pct_110"] == pytest.approx(-0.5, abs=0.02)
+    assert figures["proportion_error_pct"] == pytest.approx(1.0, abs=0.02)
+    result = run_cli("opp_vref", folder)
+    assert result.returncode == 0
+    assert "proportion_error_pct = 1" in result.stdout
+
+
+@pytest.mark.parametrize("source, message", [
+    ("opp_vref_two_stages.raw", "2 EN rising edges, 3 expected"),
+    ("opp_vref_middle_missed.raw", "stage 2 ended without a trip"),
+    ("opp_vref_fault_early.raw", "FAULT already high when stage 3"),
+    ("opp_vref_opp_dropped.raw", "over-power mode was not selected for stage 3"),
+])
+def test_opp_vref_bad_run_fails(tmp_path, source, message):
+    folder = case_folder(tmp_path, source, "opp_vref.raw")
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.opp_vref(folder, 1.2)
+    result = run_cli("opp_vref", folder)
+    assert result.returncode == 1
+    assert "proportion_error_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["v(vref_set)", "v(en)", "cut"])
+def test_opp_vref_missing_or_garbled_fails(tmp_path, damage):
+    text = (CASES / "opp_vref_first_worst.raw").read_text()
+    text = text[: len(text) // 2] if damage == "cut" else text.replace(f"\t{damage}\t", "\tv(other)\t")
+    (tmp_path / "opp_vref.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.opp_vref(tmp_path, 1.2)

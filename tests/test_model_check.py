@@ -112,6 +112,225 @@ def test_comparator_swapped_edges_fail():
         check.fit_comparator(time, 3.3 - trip, copy, 3.3)
 
 
+# ------------------------------------------------------------------------------
+# Over-power reference
+# ------------------------------------------------------------------------------
+
+def converter_sweep(share):
+    """VIN 3.0 to 3.6 V by 50 mV under VREF 1.1 to 1.3 V, both modes' currents."""
+    vin, vref = (grid.ravel() for grid in np.meshgrid(np.linspace(3.0, 3.6, 13),
+                                                       np.linspace(1.1, 1.3, 5)))
+    over_current = np.full_like(vin, 12e-6)
+    ideal = (vref / 1.2) * (3.3 / vin)
+    return vin, vref, over_current * ideal * share(vin, vref), over_current
+
+
+def test_converter_known_answer():
+    vin, vref, over_power, over_current = converter_sweep(
+        lambda vin, vref: 1.02 * (1 + 0.01 * (vin - 3.3) - 0.05 * (vref - 1.2)))
+    gain, slope, vref_slope, residual = check.fit_converter(vin, vref, over_power, over_current)
+    assert gain == pytest.approx(1.02, rel=1e-9)
+    assert slope == pytest.approx(0.01, rel=1e-6)
+    assert vref_slope == pytest.approx(-0.05, rel=1e-6)
+    assert residual == pytest.approx(0, abs=1e-9)
+
+
+def test_converter_residual_of_a_curve():
+    # 0.02 (VIN - 3.3)^2 leaves 0.02 x (0.09 - 0.035) at the ends of the sweep
+    vin, vref, over_power, over_current = converter_sweep(
+        lambda vin, vref: 1 + 0.02 * (vin - 3.3) ** 2)
+    gain, slope, vref_slope, residual = check.fit_converter(vin, vref, over_power, over_current)
+    assert slope == pytest.approx(0, abs=1e-9)
+    assert residual == pytest.approx(100 * 0.02 * 0.055 / gain, rel=1e-3)
+
+
+def test_converter_swapped_modes_fail():
+    vin, vref, over_power, over_current = converter_sweep(lambda vin, vref: 1.0)
+    with pytest.raises(CheckError, match="VREF / VIN"):
+        check.fit_converter(vin, vref, over_current, over_power)
+
+
+def test_converter_swapped_sweeps_fail():
+    vin, vref, over_power, over_current = converter_sweep(lambda vin, vref: 1.0)
+    with pytest.raises(CheckError):
+        check.fit_converter(vref, vin, over_power, over_current)
+
+
+def test_converter_reference_without_vin_fails():
+    vin, vref, _, over_current = converter_sweep(lambda vin, vref: 1.0)
+    with pytest.raises(CheckError, match="VREF / VIN"):
+        check.fit_converter(vin, vref, over_current * vref / 1.2, over_current)
+
+
+def test_converter_narrow_sweep_fails():
+    vin, vref, over_power, over_current = converter_sweep(lambda vin, vref: 1.0)
+    inside = (vin > 3.1) & (vin < 3.5)
+    with pytest.raises(CheckError, match="VIN"):
+        check.fit_converter(vin[inside], vref[inside], over_power[inside], over_current[inside])
+
+
+@pytest.mark.parametrize("case", ["no current", "short", "unequal"])
+def test_converter_missing_input_fails(case):
+    vin, vref, over_power, over_current = converter_sweep(lambda vin, vref: 1.0)
+    if case == "no current":
+        over_power = np.zeros_like(over_power)
+    elif case == "short":
+        vin, vref, over_power, over_current = (a[:4] for a in (vin, vref, over_power,
+                                                               over_current))
+    else:
+        over_current = over_current[:-1]
+    with pytest.raises(CheckError):
+        check.fit_converter(vin, vref, over_power, over_current)
+
+
+def test_converter_run_known_answer():
+    gain, slope, vref_slope, _ = check.converter_run(measure.read_raw(CASES / "vrc_sweep.raw"))
+    assert gain == pytest.approx(1.01, rel=1e-6)
+    assert slope == pytest.approx(0.02, rel=1e-4)
+    assert vref_slope == pytest.approx(-0.05, rel=1e-4)
+
+
+def test_converter_run_swapped_modes_fail():
+    with pytest.raises(CheckError, match="VREF / VIN"):
+        check.converter_run(measure.read_raw(CASES / "vrc_sweep_swapped.raw"))
+
+
+def test_converter_run_garbled_or_short_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(CASES / "vrc_sweep_garbled.raw")
+    data = measure.read_raw(CASES / "vrc_sweep.raw")
+    del data["i(vcmpb)"]
+    with pytest.raises(measure.MeasureError, match="i\\(vcmpb\\)"):
+        check.converter_run(data)
+
+
+TRIP_PARAMETERS = {"gain": 1e-3, "offset": 0.0, "quad": 0.0, "copy": 0.1, "threshold": 1.0,
+                   "vrc_gain": 1.0, "vrc_slope": 0.0, "vrc_vref_slope": 0.0}
+
+
+@pytest.mark.parametrize("vin, over_power_ma", [(3.0, 132.0), (3.3, 120.0), (3.6, 110.0)])
+def test_expected_trip_known_answer(vin, over_power_ma):
+    assert 1e3 * check.expected_trip(TRIP_PARAMETERS, vin, "over_current") == pytest.approx(120.0)
+    assert 1e3 * check.expected_trip(TRIP_PARAMETERS, vin, "over_power") == \
+        pytest.approx(over_power_ma)
+
+
+def test_expected_trip_converter_terms():
+    parameters = dict(TRIP_PARAMETERS, vrc_gain=1.01, vrc_slope=0.02, vrc_vref_slope=0.1)
+    share = 1.01 * (1 + 0.02 * 0.3)
+    assert check.expected_trip(parameters, 3.6, "over_power") == pytest.approx(0.110 * share)
+    assert check.power_share(parameters, 3.6, vref=1.3) == pytest.approx(
+        (1.3 / 1.2) * (3.3 / 3.6) * 1.01 * (1 + 0.006 + 0.01))
+
+
+def test_expected_trip_with_offset_and_curvature():
+    parameters = dict(TRIP_PARAMETERS, offset=1e-6, quad=2e-3)
+    load = check.expected_trip(parameters, 3.3, "over_current")
+    sense = 1e-6 + 1e-3 * load + 2e-3 * load ** 2
+    assert 0.1 * sense == pytest.approx(12e-6, rel=1e-9)
+    assert load < 0.119
+
+
+@pytest.mark.parametrize("change", [{"offset": 2e-4}, {"copy": -0.1}])
+def test_expected_trip_unreachable_fails(change):
+    with pytest.raises(CheckError, match="never"):
+        check.expected_trip(dict(TRIP_PARAMETERS, **change), 3.3, "over_current")
+
+
+def test_expected_trip_unknown_mode_fails():
+    with pytest.raises(CheckError, match="mode"):
+        check.expected_trip(TRIP_PARAMETERS, 3.3, "over_voltage")
+
+
+def modes_run(name):
+    data = measure.read_raw(CASES / name)
+    return (measure.vector(data, "time"), measure.vector(data, "v(lset)"),
+            measure.vector(data, "v(fault)"), measure.vector(data, "v(opp)"), 1.2,
+            measure.vector(data, "v(xdut.xchannel.gate)"))
+
+
+def test_mode_trips_known_answer():
+    trips = check.mode_trips(*modes_run("modes_known.raw"))
+    assert 1e3 * trips["over_current"] == pytest.approx(120.0, abs=0.01)
+    assert 1e3 * trips["over_power"] == pytest.approx(110.0, abs=0.01)
+
+
+def test_mode_trips_without_gate():
+    time, load, fault, opp, dvdd, _ = modes_run("modes_known.raw")
+    trips = check.mode_trips(time, load, fault, opp, dvdd)
+    assert 1e3 * trips["over_power"] == pytest.approx(110.0, abs=0.01)
+
+
+def test_mode_trips_swapped_modes_fail():
+    with pytest.raises(CheckError, match="OPP"):
+        check.mode_trips(*modes_run("modes_opp_swapped.raw"))
+
+
+def test_mode_trips_missing_trip_fails():
+    with pytest.raises(measure.MeasureError, match="rising"):
+        check.mode_trips(*modes_run("modes_one_trip.raw"))
+
+
+def test_mode_trips_trip_in_the_move_fails():
+    with pytest.raises(CheckError, match="off the ramp"):
+        check.mode_trips(*modes_run("modes_move_trip.raw"))
+
+
+def test_mode_trips_gate_high_fails():
+    time, load, fault, opp, dvdd, gate = modes_run("modes_known.raw")
+    gate = np.where((time > 231e-6) & (time < 232e-6), 1.0, gate)
+    with pytest.raises(measure.MeasureError, match="GATE"):
+        check.mode_trips(time, load, fault, opp, dvdd, gate)
+
+
+def test_held_sense_known_answer():
+    data = measure.read_raw(CASES / "modes_known.raw")
+    gate = measure.vector(data, "v(xdut.xchannel.gate)")
+    assert check.held_sense(data, gate) == pytest.approx(100.5e-6, rel=1e-9)
+    assert check.held_sense(data) == pytest.approx(100.5e-6, rel=1e-9)
+
+
+def test_held_sense_with_fault_in_the_hold_fails():
+    data = measure.read_raw(CASES / "modes_early_fault.raw")
+    with pytest.raises(CheckError, match="FAULT"):
+        check.held_sense(data)
+    with pytest.raises(measure.MeasureError, match="GATE"):
+        check.held_sense(data, measure.vector(data, "v(xdut.xchannel.gate)"))
+    with pytest.raises(CheckError, match="off the ramp"):
+        check.mode_trips(*modes_run("modes_early_fault.raw"))
+
+
+def test_settled_sense_before_the_end():
+    data = measure.read_raw(CASES / "modes_known.raw")
+    assert check.settled_sense(data, 0.100, end=106e-6) == pytest.approx(100.5e-6, rel=1e-9)
+    with pytest.raises(CheckError, match="load"):
+        check.settled_sense(data, 0.100, end=140e-6)
+    with pytest.raises(CheckError, match="FAULT"):
+        check.settled_sense(data, 0.070, end=224e-6)
+
+
+def test_mode_trips_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        modes_run("modes_garbled.raw")
+
+
+def test_trip_error_both_orders():
+    assert check.trip_error_pct(0.1212, 0.120) == pytest.approx(1.0)
+    assert check.trip_error_pct(0.120, 0.1212) == pytest.approx(-0.990099, rel=1e-5)
+    with pytest.raises(CheckError):
+        check.trip_error_pct(0.120, 0.0)
+    with pytest.raises(CheckError):
+        check.trip_error_pct(0.0, 0.120)
+
+
+def test_worst_error_both_orders():
+    assert check.worst_error({"over_current": -2.0, "over_power": 1.5}) == ("over_current", -2.0)
+    assert check.worst_error({"over_current": 1.5, "over_power": -2.0}) == ("over_power", -2.0)
+    assert check.worst_error({"over_current": 0.5, "over_power": 0.7}) == ("over_power", 0.7)
+    with pytest.raises(CheckError):
+        check.worst_error({})
+
+
 def test_sense_error_both_orders():
     assert check.sense_error_pct(101.0, 100.0) == pytest.approx(1.0)
     assert check.sense_error_pct(100.0, 101.0) == pytest.approx(-0.990099, rel=1e-5)
@@ -141,7 +360,7 @@ def test_garbled_raw_fails():
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
-        measure.read_raw(tmp_path / "model_100ma.raw")
+        measure.read_raw(tmp_path / "model_modes.raw")
 
 
 def test_echoed_values():
@@ -156,6 +375,27 @@ def test_echoed_missing_or_garbled_fails(log):
         check.echoed(log, ["ota_offset_uv"])
 
 
+def test_header_param(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n.param dvdd=1.08\n.temp 27\n")
+    assert check.header_param(header, "dvdd") == pytest.approx(1.08)
+    header.write_text(".param vdd=3.3\n")
+    with pytest.raises(CheckError, match="0 values"):
+        check.header_param(header, "dvdd")
+    header.write_text(".param dvdd={vdd/3}\n")
+    with pytest.raises(CheckError, match="not a number"):
+        check.header_param(header, "dvdd")
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("doAnalyses: pause requested", False),
+    ("doAnalyses: TRANSIENT:  Timestep too small; time = 1e-4", True),
+    ("Error: no such vector v(opp)", True),
+    ("5 : condition met: stop  when v(fault) > 0.7", False)])
+def test_failed_log_lines(line, failed):
+    assert bool(check.FAILED.search(f"note\n{line}\n")) == failed
+
+
 def test_compose_roots_relative_includes(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include benches/fixture.spice\n.include /abs/file.spice\n.end\n")
@@ -166,9 +406,10 @@ def test_compose_roots_relative_includes(tmp_path):
     assert ".include /abs/file.spice" in lines
 
 
-def test_model_card_needs_every_parameter():
-    with pytest.raises(CheckError, match="ron"):
-        check.model_card({key: 1.0 for key in check.MODEL_KEYS if key != "ron"})
+@pytest.mark.parametrize("key", ["ron", "vrc_gain", "vrc_slope", "vrc_vref_slope"])
+def test_model_card_needs_every_parameter(key):
+    with pytest.raises(CheckError, match=key):
+        check.model_card({name: 1.0 for name in check.MODEL_KEYS if name != key})
 
 
 def test_main_without_environment_fails(monkeypatch):
@@ -207,6 +448,15 @@ def test_mismatch_header_without_seed_fails(tmp_path):
                       ".option method=gear\n")
     with pytest.raises(CheckError, match="seed"):
         records.mismatch_header(header, 3)
+
+
+def test_trip_deck_drives_opp_low_and_vref(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    nominal = {key: 1.0 for key in check.MODEL_KEYS}
+    text = records.trip_deck(header, nominal, [{}], 7)
+    assert "isense7 ibias7 itrip7 0 vref m7" in text
+    assert "\nvvref vref 0 1.2\n" in text
 
 
 def test_trip_times_parsing():
@@ -270,9 +520,10 @@ vadc  adc  0 1.2
 radc  adc  isense 1k
 iib   0    ibias 10u
 itr   itrip 0 12u
-ndut vin vout 0 dvdd en fault 0 0 0 0 0 0 isense ibias itrip channel
+ndut vin vout 0 dvdd en fault 0 0 0 0 0 0 isense ibias itrip 0 vref channel
+vvref vref 0 1.2
 .model channel shemon gain=1e-3 offset=1e-6 quad=0 ron=0.4 copy=0.1 threshold=1
-+ hysteresis=0.8u delay=50n
++ hysteresis=0.8u delay=50n vrc_gain=1.5
 .control
 pre_osdi shemon.osdi
 set filetype=ascii
@@ -310,3 +561,59 @@ def test_model_sense_trip_and_latch(tmp_path):
     assert measure.at(time, fault, 145e-6) > 1.1
     assert measure.at(time, fault, 158e-6) < 0.1
     assert measure.average(time, sense, 195e-6, 200e-6) == pytest.approx(51e-6, rel=2e-3)
+
+
+OPP_DECK = """model over-power known answers
+vhigh vin36 0 3.6
+vlow  vin30 0 3.0
+vdvdd dvdd  0 1.2
+ven   en    0 pwl(0 0 1u 0 1.01u 1.2)
+vopp  opp   0 1.2
+vvref vref  0 1.3
+vlset lset  0 pwl(0 0 60u 0 61u 0.09 70u 0.09 130u 0.15)
+vadc  adc   0 1.2
+iib   0 ibias 10u
+{channels}
+.model channel shemon gain=1e-3 offset=1e-6 quad=0 ron=0.4 copy=0.1 threshold=1
++ hysteresis=0.8u delay=50n vrc_gain=1.01 vrc_slope=0.02 vrc_vref_slope=0.1
+.control
+pre_osdi shemon.osdi
+set filetype=ascii
+tran 0.1u 130u 0 0.1u
+write model.raw v(lset) {faults}
+.endc
+.end
+"""
+
+OPP_CHANNELS = {"oc36": ("vin36", "0"), "opp36": ("vin36", "opp"), "opp30": ("vin30", "opp")}
+
+
+def test_model_over_power_trip(tmp_path):
+    lines = []
+    for name, (supply, mode) in OPP_CHANNELS.items():
+        lines += [f"n{name} {supply} vout{name} 0 dvdd en fault{name} 0 0 0 0 0 0 isense{name} "
+                  f"ibias itrip{name} {mode} vref channel",
+                  f"bl{name} vout{name} 0 i = v(lset) * max(0, min(1, v(vout{name}) / 0.3))",
+                  f"cl{name} vout{name} 0 10n",
+                  f"ra{name} adc isense{name} 1k",
+                  f"it{name} itrip{name} 0 12u"]
+    faults = " ".join(f"v(fault{name})" for name in OPP_CHANNELS)
+    subprocess.run(["openvaf", str(check.SOURCE), "-o", str(tmp_path / "shemon.osdi")],
+                   check=True, capture_output=True)
+    (tmp_path / "model.sp").write_text(OPP_DECK.format(channels="\n".join(lines), faults=faults))
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
+                                            "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:]
+    data = measure.read_raw(tmp_path / "model.raw")
+    time = measure.vector(data, "time")
+    load = measure.vector(data, "v(lset)")
+
+    # trip where 0.1 x (1e-3 x load + 1 uA) reaches 12 uA times the share
+    share = {"oc36": 1.0,
+             "opp36": (1.3 / 1.2) * (3.3 / 3.6) * 1.01 * (1 + 0.02 * 0.3 + 0.1 * 0.1),
+             "opp30": (1.3 / 1.2) * (3.3 / 3.0) * 1.01 * (1 - 0.02 * 0.3 + 0.1 * 0.1)}
+    for name in OPP_CHANNELS:
+        edge = measure.crossing(time, measure.vector(data, f"v(fault{name})"), 0.6, rising=True)
+        expected = 120.0 * share[name] - 1.0
+        assert 1e3 * measure.at(time, load, edge) == pytest.approx(expected, abs=0.3), name

@@ -14,6 +14,7 @@ vvin  vin  0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 ven   en   0 pwl(0 0 {ten} 0 {ten+10n} {dvdd})
 vadc  adc  0 1.2
+vvref vref 0 1.2
 vlset lset 0 pwl(0 0.070 {tmove} 0.070 {tmove+2u} 0.104 {tmove+162u} 0.136)
 
 .control

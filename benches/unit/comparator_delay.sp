@@ -30,7 +30,7 @@ cadc   isense 0 2p
 * reset.
 xbias   vin 0 ibias 0 nbias ncas iota idac bias
 xmirror vin 0 sns isense cmp ncas sense_mirror
-xcomp   vin 0 itrip cmp nbias trip comparator
+xcomp   vin 0 itrip cmp nbias trip 0 iopp comparator
 ibase   vin sns 110u
 istep   vin sns pwl(0 0 20u 0 20.01u 5u)
 ireset  sns vin dc 0 pwl(0 50u 5u 50u 6u 0)

@@ -34,7 +34,7 @@ vsns   cmp cd 0
 * ------------------------------------------------------------------------------
 * Device and TRIP load
 * ------------------------------------------------------------------------------
-xdut vin 0 itrip cmp nbias trip comparator
+xdut vin 0 itrip cmp nbias trip 0 iopp comparator
 xlp  tripb trip vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 xln  tripb trip 0   0   sg13_hv_nmos w=1u l=0.6u ng=1
 

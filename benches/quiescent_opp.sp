@@ -1,34 +1,36 @@
-channel model at 100 mA
+quiescent_opp  supply current in the over-power mode
 * ==============================================================================
-* model_100ma.sp  the Verilog-A channel in the transistor run's fixture
+* quiescent_opp.sp  every supply and reference current, OPP high
 * ==============================================================================
+.include spice/shemon.spice
 .include benches/fixture.spice
 
-.param itrip=30u
+.param itrip=12u
 
 * ------------------------------------------------------------------------------
-* Power-up, turn-on and load
+* Power-up and turn-on
 * ------------------------------------------------------------------------------
-.param ten=12u tmove=90u
+.param topp=6u ten=12u
 
 vvin  vin_set  0 pwl(0 0 10u {vdd})
 vdvdd dvdd_set 0 pwl(0 0 2u {dvdd})
 ven   en_set   0 pwl(0 0 {ten} 0 {ten+10n} {dvdd})
 vtest test_set 0 0
+vopp  opp_set  0 pwl(0 0 {topp} 0 {topp+10n} {dvdd})
+vvref vref_set 0 1.2
 vc4   c4_set   0 0
 vc3   c3_set   0 0
 vc2   c2_set   0 0
 vc1   c1_set   0 0
 vc0   c0_set   0 0
-vlset lset     0 pwl(0 0.050 {tmove} 0.050 {tmove+2u} 0.100)
+vlset lset     0 0
 
-ndut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip channel
+xdut vin vout 0 dvdd en fault test c4 c3 c2 c1 c0 isense ibias itrip opp vref shemon
 
 .control
-pre_osdi shemon.osdi
 set filetype=ascii
-save time v(lset) i(vadc) v(fault) v(vout)
-tran 0.1u 106u
-write model_100ma.raw v(lset) i(vadc) v(fault) v(vout)
+save time i(vvin) i(vdvdd) i(vadc) i(vvref) v(opp) v(xdut.xchannel.gate)
+tran 0.5u 110u
+write quiescent_opp.raw i(vvin) i(vdvdd) i(vadc) i(vvref) v(opp) v(xdut.xchannel.gate)
 .endc
 .end

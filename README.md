@@ -10,7 +10,10 @@ replica current, 1/1000 of the load, is mirrored to the ISENSE pin (1 uA per
 mA) and, divided by 10, to a current comparator that sets the fault latch. A
 5-bit DAC of 5 uA steps lets a tester find the trip point with no load current,
 and a trip-search sequencer in the PDK's standard cells steps its code and
-reports the first code that trips. The datasheet, doc/datasheet.rst, gives the
+reports the first code that trips. With OPP high the switch trips on load
+power instead, VIN times the load current, at 396 mW for the nominal ITRIP and
+a 1.2 V VREF: a voltage-to-resistance converter scales the comparator's
+reference by VREF / VIN. The datasheet, doc/datasheet.rst, gives the
 pins, ratings, operating conditions, electrical characteristics, curves and
 the test-mode procedure.
 
@@ -46,10 +49,12 @@ the test-mode procedure.
 | ISENSE | output | sense current sink, 1 uA per mA of load, 0.9 V to VIN-0.5 V |
 | IBIAS | input | 10 uA sourced into the IP |
 | ITRIP | input | 12 uA drawn out of the IP sets the trip at 120 mA |
+| OPP | input | high selects the over-power trip, low the over-current trip |
+| VREF | input | 1.2 V standard from the chip's bandgap for the over-power threshold, high impedance |
 
 EN must stay low until VIN has reached 3.0 V. The load during turn-on must
 stay at or below 70 mA. If DVDD is lost while VIN is present, a VIN-domain
-detector forces EN, TEST and CODE low inside the IP, so the switch turns off
+detector forces EN, TEST, CODE and OPP low inside the IP, so the switch turns off
 and stays off until EN rises again after DVDD has returned. Once the soft
 start has ended, GATE is held to VSS by a clamp that also keeps it from being
 pulled below VSS by a short on VOUT. With the gate at VSS the switch's |Vgs| reaches 3.6 V at
@@ -193,6 +198,11 @@ the channel's main sequence with second-order integration. `make profile`
 reruns every deck bench at tt phase by phase with ngspice's rusage and writes
 the record into the design notes (section 7), and `make profile-before` does
 the same on the commit before the drawn mirror and the merged netlists.
+`make review-vrc` runs the voltage-to-resistance converter's block benches
+(reference error against VIN and VREF, loop margins, settling after a VIN
+ramp) at every corner and 30 mismatch draws at tt and ff_cold, and `make
+opp-slew` finds the largest VIN slew while on at 100 mA that does not trip,
+in both modes at every corner, and writes the datasheet's table of it.
 `make sequencer-tb`, `make sequencer-reset`
 and `make sequencer-flow` run the sequencer's Icarus testbench, its reset
 test and its flow through the stock OpenROAD flow (routing and timing at the

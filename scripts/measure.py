@@ -408,8 +408,8 @@ def sense_pin(folder):
 # Trip
 # ------------------------------------------------------------------------------
 
-def trip_dc(folder, dvdd):
-    data = read_raw(folder / "trip_dc.raw")
+def ramp_trip(data, dvdd):
+    """Time, load and FAULT edge of a ramp from the turn-on load, the switch on until the edge."""
     time = vector(data, "time")
     load = vector(data, "v(lset)")
     gate = vector(data, "v(xdut.xchannel.gate)")
@@ -419,22 +419,39 @@ def trip_dc(folder, dvdd):
         raise MeasureError("FAULT already high when the load leaves its turn-on level")
     edge = fault_edge(data, dvdd, after=move)
     gate_low_over(time, gate, move, edge - US, "the ramp")
+    return time, load, edge
+
+
+def trip_dc(folder, dvdd):
+    data = read_raw(folder / "trip_dc.raw")
+    time, load, edge = ramp_trip(data, dvdd)
     return {"trip_ma": 1e3 * at(time, load, edge), "fault_us": 1e6 * edge}
+
+
+def step_start(data, dvdd):
+    """Time, load and instant of a load step, with the switch on and FAULT low there."""
+    time = vector(data, "time")
+    load = vector(data, "v(lset)")
+    step = load_leaves(time, load, float(load[0]))
+    gate_low(time, vector(data, "v(xdut.xchannel.gate)"), step, "the step")
+    if at(time, vector(data, "v(fault)"), step) > dvdd / 2:
+        raise MeasureError("FAULT already high before the step")
+    return time, load, step
+
+
+def step_response(data, dvdd, time, load, step, threshold):
+    """From the load crossing threshold to switch current below 10 mA, and to FAULT, in us."""
+    supply = -vector(data, "i(vvin)")
+    cross = crossing(time, load, threshold, rising=True, after=step)
+    off = crossing(time, supply, 0.010, rising=False, after=cross)
+    return (off - cross) / US, (fault_edge(data, dvdd, after=step) - cross) / US
 
 
 def trip_step(folder, dvdd):
     data = read_raw(folder / "trip_step.raw")
-    time = vector(data, "time")
-    load = vector(data, "v(lset)")
-    gate = vector(data, "v(xdut.xchannel.gate)")
-    step = load_leaves(time, load, float(load[0]))
-    gate_low(time, gate, step, "the step")
-    if at(time, vector(data, "v(fault)"), step) > dvdd / 2:
-        raise MeasureError("FAULT already high before the step")
-    supply = -vector(data, "i(vvin)")
-    cross = crossing(time, load, 0.120, rising=True, after=step)
-    off = crossing(time, supply, 0.010, rising=False, after=cross)
-    return {"response_us": 1e6 * (off - cross), "fault_us": 1e6 * (fault_edge(data, dvdd, after=step) - cross)}
+    time, load, step = step_start(data, dvdd)
+    response, fault = step_response(data, dvdd, time, load, step, 0.120)
+    return {"response_us": response, "fault_us": fault}
 
 
 # ------------------------------------------------------------------------------
@@ -959,16 +976,8 @@ def opp_high(time, opp, start, stop, dvdd, event):
 
 def opp_trip(folder, dvdd):
     data = read_raw(folder / "opp_trip.raw")
-    time = vector(data, "time")
-    load = vector(data, "v(lset)")
-    gate = vector(data, "v(xdut.xchannel.gate)")
+    time, load, edge = ramp_trip(data, dvdd)
     enable_edge = crossing(time, vector(data, "v(en)"), dvdd / 2, rising=True)
-    move = load_leaves(time, load, TURN_ON_LOAD)
-    gate_low(time, gate, move, "the load left its turn-on level")
-    if at(time, vector(data, "v(fault)"), move) > dvdd / 2:
-        raise MeasureError("FAULT already high when the load leaves its turn-on level")
-    edge = fault_edge(data, dvdd, after=move)
-    gate_low_over(time, gate, move, edge - US, "the ramp")
     opp_high(time, vector(data, "v(opp)"), enable_edge, edge, dvdd, "the turn-on and the ramp")
 
     vin = at(time, vector(data, "v(vin)"), edge)
@@ -1042,13 +1051,7 @@ def opp_vref(folder, dvdd, stages=3):
 
 def opp_step(folder, dvdd):
     data = read_raw(folder / "opp_step.raw")
-    time = vector(data, "time")
-    load = vector(data, "v(lset)")
-    gate = vector(data, "v(xdut.xchannel.gate)")
-    step = load_leaves(time, load, float(load[0]))
-    gate_low(time, gate, step, "the step")
-    if at(time, vector(data, "v(fault)"), step) > dvdd / 2:
-        raise MeasureError("FAULT already high before the step")
+    time, load, step = step_start(data, dvdd)
     enable_edge = crossing(time, vector(data, "v(en)"), dvdd / 2, rising=True)
     opp_high(time, vector(data, "v(opp)"), enable_edge, time[-1], dvdd, "the turn-on and the step")
 
@@ -1057,11 +1060,8 @@ def opp_step(folder, dvdd):
                                 at(time, vector(data, ITRIP_VECTOR), step)) / vin
     if float(np.max(load)) <= threshold:
         raise MeasureError(f"the step never passes the over-power threshold of {1e3 * threshold:.1f} mA")
-    supply = -vector(data, "i(vvin)")
-    cross = crossing(time, load, threshold, rising=True, after=step)
-    off = crossing(time, supply, 0.010, rising=False, after=cross)
-    return {"response_us": (off - cross) / US, "threshold_ma": 1e3 * threshold,
-            "fault_us": (fault_edge(data, dvdd, after=step) - cross) / US}
+    response, fault = step_response(data, dvdd, time, load, step, threshold)
+    return {"response_us": response, "threshold_ma": 1e3 * threshold, "fault_us": fault}
 
 
 # Event times of the over-power channel testbench, in us; the deck holds the

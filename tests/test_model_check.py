@@ -534,15 +534,20 @@ write model.raw v(lset) i(vadc) v(fault) v(vout)
 """
 
 
-def test_model_sense_trip_and_latch(tmp_path):
-    subprocess.run(["openvaf", str(check.SOURCE), "-o", str(tmp_path / "shemon.osdi")],
+def run_model_deck(folder, deck):
+    """Compile the model into folder, run deck there and return its model.raw."""
+    subprocess.run(["openvaf", str(check.SOURCE), "-o", str(folder / "shemon.osdi")],
                    check=True, capture_output=True)
-    (tmp_path / "model.sp").write_text(MODEL_DECK)
-    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+    (folder / "model.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True,
                             text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
                                             "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout[-2000:]
-    data = measure.read_raw(tmp_path / "model.raw")
+    return measure.read_raw(folder / "model.raw")
+
+
+def test_model_sense_trip_and_latch(tmp_path):
+    data = run_model_deck(tmp_path, MODEL_DECK)
     time = measure.vector(data, "time")
     sense = -measure.vector(data, "i(vadc)")
     fault = measure.vector(data, "v(fault)")
@@ -598,14 +603,7 @@ def test_model_over_power_trip(tmp_path):
                   f"ra{name} adc isense{name} 1k",
                   f"it{name} itrip{name} 0 12u"]
     faults = " ".join(f"v(fault{name})" for name in OPP_CHANNELS)
-    subprocess.run(["openvaf", str(check.SOURCE), "-o", str(tmp_path / "shemon.osdi")],
-                   check=True, capture_output=True)
-    (tmp_path / "model.sp").write_text(OPP_DECK.format(channels="\n".join(lines), faults=faults))
-    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
-                                            "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-2000:]
-    data = measure.read_raw(tmp_path / "model.raw")
+    data = run_model_deck(tmp_path, OPP_DECK.format(channels="\n".join(lines), faults=faults))
     time = measure.vector(data, "time")
     load = measure.vector(data, "v(lset)")
 

@@ -8,12 +8,6 @@ CONFIG  := signoff/shemon.toml
 SIM     := signoff sim $(CONFIG)
 RESULTS := build/signoff/shemon.sim
 
-# ngspice writes 32 bytes past the end of a per-node array of about 44 kB in
-# test_trip's XSPICE deck. With glibc's mmap threshold at 32 kB that array
-# gets pages of its own and the overrun stays in their unused tail, where it
-# otherwise overwrites the next heap chunk's header (design notes 7.5).
-export GLIBC_TUNABLES := glibc.malloc.mmap_threshold=32768
-
 .PHONY: all main test gmid layout extract layout-plot signoff results review review-d1 review-d10 review-rc clean
 .PHONY: review-d28 review-d28-copies review-d28-runs review-d28-report
 

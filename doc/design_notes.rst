@@ -1544,6 +1544,20 @@ the run folder's name and the pause at the FAULT edge in earlier releases
 overrun lands in the unused tail of the last one. The three decks that had
 aborted then ran through. The fault is ngspice's and is not mended here.
 
+With the over-power mode's nodes added, that setting stopped serving. In the
+`.ci/run` of commit 805f4ec, test_trip at ff_cold and test_trip_opp at
+ss_hot, ss_cold, ff_cold and ff_hot ended with a segmentation fault at the
+first time step, and short probes (`signoff sim` in the clean clone with an
+empty environment, each run stopped after 20 to 25 s) crashed in 4 of 10
+runs of the two benches, different ones from CI's. The overrun then runs
+past the end of the array's last page when the array ends within 32 bytes
+of it, and which runs do so moved with the run folder's name and the
+d_cosim file's name. Without the setting (glibc's default placement, the
+array on the heap) and with a 64 kB threshold, 30 probes each crashed none,
+so the setting was removed from the Makefile and `.ci/run`. Whether the
+overrun aborts a run still depends on the heap's layout, as it did before
+the setting, and the fault stays ngspice's.
+
 7.6 Result
 ----------
 
@@ -1818,3 +1832,76 @@ with VG at VSS, so the bench printed a crossover of 8.6 Hz and a margin of
 181 deg without an error. Fixed by a .nodeset near the working point (VG
 2 V, A2's output 1 V) in that bench alone. The converter itself starts in
 every channel bench, which power up from 0 V without an operating point.
+
+**The VREF row read the threshold, not the proportionality.** The first
+opp_vref bench ran one trip a run at VREF 1.1, 1.2 and 1.3 V (the row's
+`at` values) and held each trip's power to P_TH at its own VREF within 1 %.
+At tt it read +1.11, +0.52 and -0.06 %, a miss of 0.11 % at 1.1 V, of
+which about 0.5 % is common to the three trips (the sense path and the
+comparator's lag on the 0.4 mA/us ramp) and belongs to opp_trip_power's
+window. The requirement is proportionality to VREF, so the bench now trips
+at the three levels in one run, with EN cycled between, and the figure is
+each outer trip's power per volt of VREF against that at 1.2 V: +0.59 % at
+1.1 V and -0.57 % at 1.3 V at tt (one `signoff sim` run on the tree of
+commit 09a4d84). The slope left is the converter's triode term as VB moves
+with VREF (section 8.2).
+
+8.4 Fast VIN edges
+------------------
+
+A VIN edge while the switch is on drives C dV/dt of the load capacitance
+through the switch, which the comparator counts as load. In the over-current
+mode the latch is set at 100 mA into 100 nF by the bench's ramp of
+0.24 V/us (24 mA more) at every corner, and not by 0.19 V/us, as C dV/dt
+predicts. In the over-power mode the threshold falls from 132 mA at 3.0 V
+to 110 mA at 3.6 V, so the 0.24 V/us ramp passes it for its last 1.7 us
+with up to 14 mA of overdrive and should trip too, yet at tt and ff_hot the
+latch was
+first set at 1.14 V/us and at ss_hot by none of the ramps up to 1.14 V/us.
+During such an edge the over-power reference at the comparator's copies
+rises instead of falling (by about 13 % during a 0.47 V/us edge at tt), so a
+real overload that coincides with a fast VIN rise is caught later in the
+over-power mode than the threshold implies. The cause was not established
+here: the gate capacitance of the over-power diode and copies, which must
+follow VIN, and the converter's loops, which lag it, are both candidates.
+The datasheet gives the measured slews (section 9) and does not promise
+more. The figures are from `make opp-slew` (benches/opp_slew.sp, 16 ramps
+from 3.0 to 3.6 V, each 1.25 times faster than the last).
+
+8.5 Sign-off run of the over-power mode
+---------------------------------------
+
+`.ci/run` on a clean clone of commit 805f4ec with an empty HOME, nothing
+else running, took 5060 s (84.3 minutes), of which the spec check of
+signoff/shemon.toml took 4836 s and its faults check 181 s. It ended
+SIGNOFF FAIL for signoff/shemon.toml and SIGNOFF PASS for the sense core's
+and the sense mirror's configurations. 37 of the 39 spec items passed. The
+two that did not are test_trip_match (the run at ff_cold) and test_trip_opp
+(the runs at ss_hot, ss_cold, ff_cold and ff_hot), where ngspice stopped with
+a segmentation fault at its first time step (section 7.5). The faults check
+caught three of four faults. vrc_ma_unit_narrow, one unit of MA 20 % narrow,
+moved the reference by +13 %, so at VIN 3.0 V the trip lay past the end of
+opp_trip's ramp, the bench gave no figure, and the row read an error rather
+than a miss. It was replaced by vrc_mb_unit_narrow (section 8.2, about -3 %
+on the reference), which keeps the trip inside the ramp.
+
+Every over-power row measured in that run was met: opp_trip_power -1.115 to
++3.777 % over 50 samples, opp_supply_tracking -0.120, +0.521 and +1.304 % at
+3.0, 3.3 and 3.6 V, opp_vref +0.589 %, opp_response 0.627 to 0.800 us,
+channel_opp 0 failed checks at every corner, quiescent_opp 73.15 uA,
+test_dwell_rule_opp 0.929 to 1.210 us, the converter's loops 50.7 to 82.1
+deg (A1) and 56.0 to 62.8 deg (A2), model_trip_agreement -0.632 to
+-0.229 %, and trip_supply 120.83 to 120.87 mA. The rows of the earlier
+releases were met as well, except test_trip_match at ff_cold, which gave no
+value. These figures are schematic blocks with the sense core and mirror
+extracted (capacitance only).
+
+The machine ran at about half the speed of the run of eef51b0 (trip_dc 93.8 s
+a run against 50.5 s). The ngspice runs of the spec check add up to 34,818
+core-seconds (from the run folders' file times), of which trip_dc took
+14,347 s in 153 runs, sense_dc 6858 s in 105, opp_trip 4207 s in 53, test_trip
+2158 s in 5, the three release-4 channel benches 3555 s, channel_opp 907 s,
+opp_step 465 s, opp_vref 288 s and test_trip_opp 540 s in runs that
+stopped early. The over-power rows add about 7,000 core-seconds at this
+speed, about 15 minutes on 8 cores, against the 5 minutes that release 5 may
+add. Neither that nor the 30 minutes are met (signoff/pending).

@@ -183,8 +183,8 @@ D29    The threshold had no voltage standard:     opp_trip_power (10 samples at 
        rppd alone moves it +11.2 % at ss_hot.     corner); opp_vref at tt
        VREF pin, resistors only as ratios.
 D30    A 5 % tracking window passes half the      opp_supply_tracking (1.5 % at 3.0, 3.3    See the results table. The planted fault
-       1/VIN slope and hides a slip. Tracking     and 3.6 V); the fault                     vrc_ma_unit_narrow moves the reference by about +13 %.
-       within 1.5 %, the window split.            vrc_ma_unit_narrow
+       1/VIN slope and hides a slip. Tracking     and 3.6 V); the fault                     vrc_mb_unit_narrow moves the reference by about -3 %
+       within 1.5 %, the window split.            vrc_mb_unit_narrow                        (vrc_tb at tt).
 D33    A fast VIN step trips rightly through C    channel_opp (0.6 V in 10 us at 95 mA in   See the results table; the slew limits are in the
        dV/dt. The settling is judged on a 10 us   both modes); make opp-slew for the        datasheet's operating conditions.
        ramp, the largest slew is stated.          datasheet

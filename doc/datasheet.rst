@@ -454,7 +454,11 @@ are drawn by ``make layout-plot``.
 .. figure:: ../plots/trip_supply.png
 
    Trip current against VIN at tt on the nominal sample, with OPP low
-   (trip_dc) and OPP high (opp_trip), beside 120 mA and 396 mW / VIN.
+   (trip_dc) and OPP high (opp_trip), beside 120 mA and 396 mW / VIN. Drawn
+   from the values of the sign-off run of commit 805f4ec (schematic blocks,
+   sense core and mirror extracted), in which trip_supply and
+   opp_supply_tracking were met although the run as a whole failed (design
+   notes, section 8.5).
 
 .. figure:: ../plots/sense_core_layout.png
 

@@ -1556,7 +1556,11 @@ d_cosim file's name. Without the setting (glibc's default placement, the
 array on the heap) and with a 64 kB threshold, 30 probes each crashed none,
 so the setting was removed from the Makefile and `.ci/run`. Whether the
 overrun aborts a run still depends on the heap's layout, as it did before
-the setting, and the fault stays ngspice's.
+the setting, and the fault stays ngspice's. Whole runs of test_trip and
+test_trip_opp at the five corners in the same clean clone and empty
+environment without the setting then ran through: test_trip_match -3.270
+to +2.012 mA and test_trip_opp -2.791 to +1.359 mA. No whole `.ci/run` has
+been made without the setting.
 
 7.6 Result
 ----------
@@ -1787,8 +1791,9 @@ section 6), and the converter was built with the review's fixes:
 
 The converter draws 28.5 to 28.8 uA at every corner. The block benches below
 were run by `make review-vrc` (scripts/unit.py, schematic, nominal sample
-unless stated) on the working tree that became the first commit of this
-section's change. The reference error is the copies' current against
+unless stated) on commit 0a3a4fd, and gave the same figures as a run on the
+working tree before commit 09a4d84, except the loop bench at ss_cold, whose
+operating point failed then (section 8.3). The reference error is the copies' current against
 ITRIP x (VREF / 1.2 V) x (3.3 V / VIN), in %.
 
 =======  ========  ========  ========  ==============  ========  ========

@@ -611,4 +611,20 @@ through the switch, which the comparator counts as load: 0.6 V in 1 us into
 into 100 nF is given in the following table for each corner and mode.
 
 .. slew: written by scripts/opp_slew.py, do not edit
+
+From `make opp-slew` on commit 85ba30b (schematic blocks with the sense core
+and mirror extracted, nominal sample). Each entry is the fastest of the
+bench's VIN ramps from 3.0 to 3.6 V that did not set the latch, in V/us,
+with the first that did in parentheses.
+
+=======  ====================  ====================
+Corner   OPP low (V/us)        OPP high (V/us)
+=======  ====================  ====================
+tt       0.19 (0.24)           0.91 (1.14)
+ss_hot   0.19 (0.24)           1.13 (none tripped)
+ss_cold  0.19 (0.24)           0.58 (0.73)
+ff_cold  0.19 (0.24)           0.19 (0.24)
+ff_hot   0.19 (0.24)           0.91 (1.14)
+=======  ====================  ====================
+
 .. end of slew

@@ -149,6 +149,13 @@ same sign-off run (`make main` draws them from its own runs).
 
 ![sense staircase](plots/sense_dc.png)
 ![trip transient](plots/trip_step.png)
+![trip against VIN in both modes](plots/trip_supply.png)
+
+The trip current against VIN at tt in both modes comes from the values of
+the sign-off run of commit 805f4ec (rows trip_supply and
+opp_supply_tracking, both met in that run, which failed on two test-mode
+rows for an ngspice crash; design notes, section 8.5).
+
 ![sense core layout](plots/sense_core_layout.png)
 
 The sense core (replica among its neighbouring main units in common

@@ -272,7 +272,12 @@ def vref_case(path, trips=(0.1111, 0.120, 0.12935), stages=3, opp_edges=(6.0,), 
                 fault_corners += [(at - 0.2, 0), (at, 0.6), (at + 0.2, DVDD)]
             gate_corners += [(at, 0), (at + 0.5, 3.0)]
         fault_corners += [(end + 8, fault_corners[-1][1]), (end + 8.2, 0)]
-    time = np.union1d(np.arange(0, 410, 0.25), time_corners) * US
+    # The signals are piecewise linear, so a coarse grid through every corner
+    # holds them exactly.
+    corners = [at for signal in (load_corners, fault_corners, gate_corners, vref_corners)
+               for at, _ in signal]
+    edges = [edge + offset for edge in enable_edges[:2 * stages - 1] for offset in (0, 0.01)]
+    time = np.union1d(np.arange(0, 410, 2.0), time_corners + corners + edges) * US
     write_raw(path, "Transient Analysis", {
         "time": time, "v(lset)": waveform(time, load_corners + [(410, load_corners[-1][1])]),
         "v(fault)": waveform(time, fault_corners + [(410, fault_corners[-1][1])]),

@@ -1876,37 +1876,93 @@ from 3.0 to 3.6 V, each 1.25 times faster than the last).
 8.5 Sign-off run of the over-power mode
 ---------------------------------------
 
-`.ci/run` on a clean clone of commit 805f4ec with an empty HOME, nothing
-else running, took 5060 s (84.3 minutes), of which the spec check of
-signoff/shemon.toml took 4836 s and its faults check 181 s. It ended
-SIGNOFF FAIL for signoff/shemon.toml and SIGNOFF PASS for the sense core's
-and the sense mirror's configurations. 37 of the 39 spec items passed. The
-two that did not are test_trip_match (the run at ff_cold) and test_trip_opp
-(the runs at ss_hot, ss_cold, ff_cold and ff_hot), where ngspice stopped with
-a segmentation fault at its first time step (section 7.5). The faults check
-caught three of four faults. vrc_ma_unit_narrow, one unit of MA 20 % narrow,
-moved the reference by +13 %, so at VIN 3.0 V the trip lay past the end of
-opp_trip's ramp, the bench gave no figure, and the row read an error rather
-than a miss. It was replaced by vrc_mb_unit_narrow (section 8.2, about -3 %
-on the reference), which keeps the trip inside the ramp.
+The first `.ci/run` of the release, on a clean clone of commit 805f4ec with
+an empty HOME and nothing else running, took 5060 s and ended SIGNOFF FAIL
+for signoff/shemon.toml: test_trip_match at ff_cold and test_trip_opp at
+ss_hot, ss_cold, ff_cold and ff_hot gave no value, because ngspice stopped
+with a segmentation fault at its first time step under the glibc setting of
+section 7.5, and the faults check caught three of four faults.
+vrc_ma_unit_narrow, one unit of MA 20 % narrow, moved the reference by +13 %,
+so at VIN 3.0 V the trip lay past the end of opp_trip's ramp, the bench gave
+no figure, and the row read an error rather than a miss. The glibc setting
+was removed (section 7.5), and the fault was replaced by vrc_mb_unit_narrow
+(section 8.2, about -3 % on the reference), which keeps the trip inside the
+ramp.
 
-Every over-power row measured in that run was met: opp_trip_power -1.115 to
-+3.777 % over 50 samples, opp_supply_tracking -0.120, +0.521 and +1.304 % at
-3.0, 3.3 and 3.6 V, opp_vref +0.589 %, opp_response 0.627 to 0.800 us,
-channel_opp 0 failed checks at every corner, quiescent_opp 73.15 uA,
-test_dwell_rule_opp 0.929 to 1.210 us, the converter's loops 50.7 to 82.1
-deg (A1) and 56.0 to 62.8 deg (A2), model_trip_agreement -0.632 to
--0.229 %, and trip_supply 120.83 to 120.87 mA. The rows of the earlier
-releases were met as well, except test_trip_match at ff_cold, which gave no
-value. These figures are schematic blocks with the sense core and mirror
-extracted (capacitance only).
+`.ci/run` on a clean clone of commit ec6f766, with an empty HOME and nothing
+else running, then took 5093 s (84.9 minutes), of which the spec check of
+signoff/shemon.toml took 4868 s and its faults check 178 s, and ended SIGNOFF
+PASS for all three configurations: 39 of 39 spec items and 4 of 4 faults in
+signoff/shemon.toml (vrc_mb_unit_narrow read -3.03 % and -1.63 % at VIN 3.0
+and 3.6 V, a miss of opp_supply_tracking). The figures below are from that
+run, schematic blocks with the sense core and mirror extracted
+(capacitance only); the README and the datasheet give its tables.
 
-The machine ran at about half the speed of the run of eef51b0 (trip_dc 93.8 s
-a run against 50.5 s). The ngspice runs of the spec check add up to 34,818
-core-seconds (from the run folders' file times), of which trip_dc took
-14,347 s in 153 runs, sense_dc 6858 s in 105, opp_trip 4207 s in 53, test_trip
-2158 s in 5, the three release-4 channel benches 3555 s, channel_opp 907 s,
-opp_step 465 s, opp_vref 288 s and test_trip_opp 540 s in runs that
-stopped early. The over-power rows add about 7,000 core-seconds at this
-speed, about 15 minutes on 8 cores, against the 5 minutes that release 5 may
-add. Neither that nor the 30 minutes are met (signoff/pending).
+Every over-power row was met: opp_trip_power -1.115 to +3.777 % over 50
+samples, opp_supply_tracking -0.120, +0.521 and +1.304 % at 3.0, 3.3 and
+3.6 V, opp_vref +0.589 %, opp_response 0.627 to 0.800 us, channel_opp 0
+failed checks at every corner, test_trip_opp -2.791 to +1.359 mA,
+quiescent_opp 73.15 uA, test_dwell_rule_opp 0.928 to 1.210 us, the
+converter's loops 50.7 to 82.1 deg (A1) and 56.0 to 62.8 deg (A2),
+model_trip_agreement -0.632 to -0.229 %, and trip_supply 120.83 to 120.87
+mA. The rows of the earlier releases were met as well: trip_point 118.9 to
+123.8 mA over 150 samples, test_trip_match -3.270 to +2.012 mA,
+test_dwell_rule at most 1.249 us (ss_cold) and quiescent 73.12 uA with OPP
+low, against 46.49 uA in the run of eef51b0 before the converter, which
+draws 28.5 to 28.8 uA in both modes (section 8.2).
+
+The ngspice runs of that spec check add up to 36,110 core-seconds (from the
+run folders' file times): trip_dc 12,636 s in 153 runs (82.6 s a run),
+sense_dc 6344 s in 105, opp_trip 5006 s in 53, test_trip 2485 s and
+test_trip_opp 2475 s in 5 each, the three release-4 channel benches 4207 s,
+channel_opp 895 s and the rest 2062 s. The over-power rows and trip_supply
+take about 9,600 of them, about 20 minutes over 8 cores, against the 5
+minutes that release 5 may add; the first run's record of this section put
+most of the slower runs down to the machine, which section 8.6 corrects.
+Neither the 5 nor the 30 minutes are met (signoff/pending).
+
+8.6 Cost of the converter in every run
+--------------------------------------
+
+The first record in section 8.5 put the slower runs of the over-power
+release down to the machine. A comparison on one machine state shows that
+most of it is the circuit. `signoff sim signoff/shemon.toml trip_dc --corner tt --samples 0`,
+one run with nothing else running, took 46.6 s on commit c41bb64 (before the
+mode, 120.86 mA) and 83.8 s on commit ec6f766 at VIN 3.3 V (120.867 mA).
+Copies of the two run decks with ngspice's `rusage all`, run two at once,
+took 61.9 and 96.2 s: 20,669 and 23,497 Newton iterations, 7796 and 8663
+time points, 51.0 and 77.0 s of device evaluation and 5.9 and 10.9 s of
+matrix factoring. The channel went from 367 to 473 MOS instances (82 in the
+converter, 10 more in the comparator, one more level_up of 14) and gained 75
+kit resistors (rppd, the r3_cmc model).
+
+Variants of the release-5 copy, run four at once and none of them a design,
+split the cost:
+
+=============================================================  =======  ==========
+Copy of the trip_dc deck at tt (commit ec6f766)                 Run (s)  Iterations
+=============================================================  =======  ==========
+as signed off                                                   77.5     23,497
+converter emptied (IOPP to VSS through 1 Gohm)                  48.1     20,668
+the converter's 75 rppd units as ideal 66 and 100 kohm          62.4     23,666
+each amplifier's 4 + 4 input units as two instances with m=4    74.8     24,111
+=============================================================  =======  ==========
+
+The converter costs about 29 of the 77 s, 38 % of every channel run, with
+OPP low as in most benches. About half of that is its 75 resistor units,
+each about as costly to evaluate as a MOS, and the rest its 82 MOS and
+about 2800 more iterations in the power-up and soft start, where its
+amplifiers settle. Merging the parallel input units (the kit draws the
+mismatch of an instance with m=4 at half the sigma, as the average of four
+units) saves 3 %. Not taken in this release, because each changes the
+block's units that the next release draws, and each must then pass the
+over-power rows again:
+
+* The VIN divider's 32 + 16 units as 8 + 4 identical units of four
+  segments each (rppd b=3), the same ratio from identical units and the same
+  areas, 12 instances instead of 48. The VREF divider's 11 : 1 does not
+  split into identical units of two or four segments.
+* The converter idle with OPP low: its 28.5 uA leave the quiescent current
+  with OPP low as well, and its amplifiers stop moving in the power-up, but
+  channel_opp's toggle of OPP at 100 mA would then see the converter start,
+  which must settle before the comparator's copies switch to it.

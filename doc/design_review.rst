@@ -159,7 +159,12 @@ D28    Every transient ran first-order Gear,      make review-d28 (trip_step and
 D31    The 30-minute sign-off was spent by        make profile (design notes, section 7);   Open. .ci/run took 20.1 minutes on commit 869f62e, 26.0
        release 4. Release 4 at most 20 minutes.   the CI time                               on c5443ef and 36.9 on eef51b0 with the same benches: not
                                                                                             within 20, and within 30 only at the faster speeds
-                                                                                            (signoff/pending, design notes, section 7.6).
+                                                                                            (design notes, section 7.6). With the over-power mode
+                                                                                            84.9 minutes on ec6f766: its rows take about 9,600
+                                                                                            core-seconds, and its converter makes each channel run
+                                                                                            about 1.8 times as long (design notes, sections 8.5 and
+                                                                                            8.6). Not within 30, nor within release 4's time and 5
+                                                                                            minutes (signoff/pending).
 D32    A fault that patches only a drawn block's  faults check of signoff/shemon.toml       Met where the faults check passes. sense_mirror_nine_units
        schematic changes nothing once the block                                             patches the layout script and the schematic, with build =
        is simulated extracted.                                                              "make extract".

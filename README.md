@@ -74,17 +74,17 @@ schematics. Rows that are not met, and parts not built, would be listed with
 their reasons in signoff/pending, which CI prints.
 
 <!-- results: written by scripts/tables.py, do not edit -->
-Run: `signoff run signoff/shemon.toml` on commit eef51b0.
+Run: `signoff run signoff/shemon.toml` on commit ec6f766.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | sense_inl | at most 0.75 % | 0.06562 % | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | sense_gain_error | -3 to 3 % | -0.1954 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | sense_offset | -5 to 5 mA | -2.485 to 2.646 mA | tt, 3sigma of 100 samples | schematic (sense_core, sense_mirror extracted) | met on the schematic |
-| trip_point | 108 to 132 mA | 124 mA | ff_hot sample 30 (worst of 150) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
-| trip_response | at most 5 us | 0.7819 us | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
-| test_trip_match | -10 to 10 mA | -3.269 mA | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
-| quiescent | at most 180 uA | 46.49 uA | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| trip_point | 108 to 132 mA | 123.8 mA | ff_hot sample 30 (worst of 150) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| trip_response | at most 5 us | 0.7825 us | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| test_trip_match | -10 to 10 mA | -3.27 mA | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| quiescent | at most 180 uA | 73.12 uA | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | switch_ron | at most 1 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | switch_ron_stretch | at most 0.7 ohm | 0.6203 ohm | ss_hot (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic (stretch) |
 | off_leakage | at most 1 uA | 0.3072 uA | ff_hot (worst of 2) | schematic (sense_core, sense_mirror extracted) | met on the schematic (stretch) |
@@ -100,13 +100,25 @@ Run: `signoff run signoff/shemon.toml` on commit eef51b0.
 | sequencer_hold_slow | at least 0 ns | 0.2769 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
 | sequencer_setup_fast | at least 0 ns | 78.54 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
 | sequencer_hold_fast | at least 0 ns | 0.0801 ns | tt (worst of 1) | configured (sense_core, sense_mirror extracted) | met |
-| test_dwell_rule | at most 1.333 us | 1.24 us | ss_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
-| sense_pin_range | -3 to 3 % | -0.3586 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| model_trip_agreement | -2 to 2 % | -0.6324 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| test_dwell_rule | at most 1.333 us | 1.249 us | ss_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| test_dwell_rule_opp | at most 1.333 us | 1.21 us | ss_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| trip_supply | 108 to 132 mA | 120.9 mA | tt vdd=3.3 (worst of 3) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| sense_pin_range | -3 to 3 % | -0.358 % | ff_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | channel_supply_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | channel_supplies | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | channel_shorts | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | channel_supplies_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 | channel_shorts_crossing | at most 0 | 0 | ss_cold vdd=3.6 (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| opp_trip_power | -10 to 10 % | 3.777 % | ff_cold sample 5 (worst of 50) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| opp_supply_tracking | -1.5 to 1.5 % | 1.304 % | tt vdd=3.6 (worst of 3) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| opp_vref | -1 to 1 % | 0.5889 % | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| opp_response | at most 5 us | 0.8 us | ss_hot (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| channel_opp | at most 0 | 0 | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| test_trip_opp | -10 to 10 mA | -2.791 mA | tt (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| vrc_a1_phase_margin | at least 45 deg | 50.72 deg | ff_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| vrc_a2_phase_margin | at least 45 deg | 56.03 deg | ff_cold (worst of 5) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
+| quiescent_opp | at most 180 uA | 73.15 uA | tt (worst of 1) | schematic (sense_core, sense_mirror extracted) | met on the schematic |
 <!-- end of results -->
 
 The sign-off extracts the drawn blocks with capacitance only. Their rows with
@@ -132,17 +144,19 @@ extraction (parasitics = "rc") of each drawn block at every corner of its own co
 <!-- end of review-rc -->
 
 That run is the sign-off step of `.ci/run` on a clean clone of commit
-eef51b0, and all three configurations ended SIGNOFF PASS: every row is met
-at every corner and sample the limits name, the three planted faults of
-signoff/shemon.toml were caught, and so were the layout faults of
-signoff/sense_core.toml and signoff/sense_mirror.toml. The netlist column is
-signoff's own label. The sequencer rows come from the RTL in Icarus and from
-the routed netlist in OpenSTA, and model_agreement compares the Verilog-A
-model with the transistors. The open items in signoff/pending are the
-kit's Rparasitic resistor, which signoff refuses ('tool:' row), and the
-time of `.ci/run`, which missed the 20 minutes that this release aims at in
-every run and the 30 minutes in the run above (section 4). The
-datasheet's electrical characteristics give each row's source.
+ec6f766, and all three configurations ended SIGNOFF PASS: every row is met
+at every corner and sample the limits and signoff/shemon.toml name, the four
+planted faults of signoff/shemon.toml were caught, and so were the layout
+faults of signoff/sense_core.toml and signoff/sense_mirror.toml. The netlist
+column is signoff's own label. The sequencer rows come from the RTL in
+Icarus and from the routed netlist in OpenSTA, and model_agreement and
+model_trip_agreement compare the Verilog-A model with the transistors. The
+open items in signoff/pending are the kit's Rparasitic resistor, which
+signoff refuses ('tool:' row), and the time of `.ci/run`, 84.9 minutes in the
+run above against the 30 minutes that releases 4 to 6 share (section 4).
+The review-rc table above comes from commit eef51b0; neither drawn block nor
+its configuration has changed since, and it was not rerun. The datasheet's
+electrical characteristics give each row's source.
 
 The sense and trip plots are drawn by scripts/plots.py from the tt runs of the
 same sign-off run (`make main` draws them from its own runs).
@@ -152,9 +166,7 @@ same sign-off run (`make main` draws them from its own runs).
 ![trip against VIN in both modes](plots/trip_supply.png)
 
 The trip current against VIN at tt in both modes comes from the values of
-the sign-off run of commit 805f4ec (rows trip_supply and
-opp_supply_tracking, both met in that run, which failed on two test-mode
-rows for an ngspice crash; design notes, section 8.5).
+the same sign-off run (rows trip_supply and opp_supply_tracking).
 
 ![sense core layout](plots/sense_core_layout.png)
 
@@ -222,36 +234,47 @@ characteristics and curves from the last sign-off run.
 `.ci/run` installs the Python packages in a virtual environment, runs the
 tests, draws and extracts the drawn blocks, builds the sequencer for d_cosim
 and then runs the sign-off of every configuration in signoff/, the drawn
-blocks' own beside the channel's. On a clean clone of commit eef51b0 with an
-empty HOME, and nothing else running, it took 36.9 minutes (2212 s) on 8
-cores, against 55 minutes for the release before. The same benches and
-netlists took 20.1 and 26.0 minutes (1207 and 1560 s) in two earlier runs on
-a machine of the same kind, so the time moves by nearly a factor of two
-from run to run: a trip_dc run took 50.5 s on average in the run of eef51b0
-against 24.4 s in the fastest. The time is not within the 20 minutes that
-this release aims at in any run, and in the run of eef51b0 not within the
-30 minutes either (design notes, section 7.6, where the profile before and
-after, what cut the time and what was tried and not kept are given). signoff starts the runs in the order of
-the rows, so test_trip and the three channel benches, the longest runs, start
+blocks' own beside the channel's. On a clean clone of commit ec6f766 with an
+empty HOME, and nothing else running, it took 84.9 minutes (5093 s) on 8
+cores, against 36.9 minutes (2212 s) for release 4 on commit eef51b0 and 20.1
+minutes (1207 s) for the same release 4 benches in its fastest run. Part of
+that is the machine's speed, which moves by up to a factor of two from run to
+run, and most of it is the over-power mode: its rows add about 9,600 of
+the 36,110 core-seconds of the spec check's ngspice runs, and its converter,
+biased in both modes, makes every channel run about 1.8 times as long (trip_dc at tt 83.8 s against 46.6 s on commit
+c41bb64, one run each on the same machine; design notes, sections 7.6, 8.5
+and 8.6). The time is not within the 30 minutes that releases 4 to 6 share,
+nor within release 4's time and the 5 minutes that the over-power mode may
+add (signoff/pending). signoff starts the runs in the order of the rows, so
+test_trip, test_trip_opp and the channel benches, the longest runs, start
 last.
 
 <!-- times: written by scripts/tables.py, do not edit -->
-The sign-off run took 36.9 minutes (2212 s) on 8 cores. One run of each bench at tt took, under the load of that run:
+The sign-off run took 84.9 minutes (5093 s) on 8 cores. One run of each bench at tt took, under the load of that run:
 
 | Bench | Minutes at tt |
 |---|---|
-| channel | 1.3 |
-| channel_shorts | 1.5 |
-| channel_supplies | 2.3 |
+| channel | 2.1 |
+| channel_opp | 3.0 |
+| channel_shorts | 3.5 |
+| channel_supplies | 5.8 |
 | comparator_delay | 0.2 |
-| model_check | 0.5 |
-| quiescent | 0.5 |
-| sense_dc | 0.8 |
-| sense_loop | 0.1 |
-| sense_pin | 0.6 |
-| sequencer_flow | 1.1 |
+| comparator_delay_opp | 0.7 |
+| model_check | 3.0 |
+| opp_step | 1.5 |
+| opp_trip | 1.3 |
+| opp_vref | 4.3 |
+| quiescent | 0.8 |
+| quiescent_opp | 1.1 |
+| sense_dc | 1.0 |
+| sense_loop | 0.2 |
+| sense_pin | 1.1 |
+| sequencer_flow | 1.3 |
 | sequencer_reset | 0.0 |
 | sequencer_tb | 0.0 |
-| test_trip | 4.8 |
-| trip_step | 0.9 |
+| test_trip | 8.6 |
+| test_trip_opp | 8.1 |
+| trip_dc | 1.6 |
+| trip_step | 1.4 |
+| vrc_loop | 0.0 |
 <!-- end of times -->

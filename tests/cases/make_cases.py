@@ -4,8 +4,8 @@
 # ==============================================================================
 """Write the small ngspice ASCII raw files in this folder.
 
-Run from the project root: python3 tests/cases/make_cases.py. The files it
-writes are committed beside it and are regenerated only by this script. The
+Run from the project root: python3 tests/cases/make_cases.py. tests/conftest.py
+runs it at the start of every test session; its raw files are not committed. The
 loop-gain folders are written by the tests themselves, through write_loop.
 """
 
@@ -299,7 +299,7 @@ def loop_post(phase_margin, phase_load, phase_saturated, gain_margin, gain_load,
 
 
 # ------------------------------------------------------------------------------
-# Files committed beside this script
+# Files written beside this script
 # ------------------------------------------------------------------------------
 
 def main():

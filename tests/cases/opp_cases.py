@@ -4,8 +4,9 @@
 # ==============================================================================
 """Write the opp_*.raw files in this folder.
 
-Run from the project root: python3 tests/cases/opp_cases.py. The files are
-committed beside it and are regenerated only by this script.
+Run from the project root: python3 tests/cases/opp_cases.py, after
+make_cases.py and test_trip_cases.py. tests/conftest.py runs it at the start of
+every test session; its raw files are not committed.
 """
 
 import pathlib

@@ -1559,8 +1559,9 @@ overrun aborts a run still depends on the heap's layout, as it did before
 the setting, and the fault stays ngspice's. Whole runs of test_trip and
 test_trip_opp at the five corners in the same clean clone and empty
 environment without the setting then ran through: test_trip_match -3.270
-to +2.012 mA and test_trip_opp -2.791 to +1.359 mA. No whole `.ci/run` has
-been made without the setting.
+to +2.012 mA and test_trip_opp -2.791 to +1.359 mA. The whole `.ci/run` of
+commit ec6f766, the first without the setting, ran every run of both benches
+through with the same figures (section 8.5).
 
 7.6 Result
 ----------

@@ -1895,9 +1895,15 @@ else running, then took 5093 s (84.9 minutes), of which the spec check of
 signoff/shemon.toml took 4868 s and its faults check 178 s, and ended SIGNOFF
 PASS for all three configurations: 39 of 39 spec items and 4 of 4 faults in
 signoff/shemon.toml (vrc_mb_unit_narrow read -3.03 % and -1.63 % at VIN 3.0
-and 3.6 V, a miss of opp_supply_tracking). The figures below are from that
-run, schematic blocks with the sense core and mirror extracted
-(capacitance only); the README and the datasheet give its tables.
+and 3.6 V, a miss of opp_supply_tracking). `.ci/run` in a fresh clone of
+commit fbd5e51 beside the project, with an empty HOME and nothing else
+running, took 4875 s (81.2 minutes; spec 4652 s, faults 177 s) and ended
+SIGNOFF PASS for all three configurations with the same values table, byte
+for byte: no circuit, bench or netlist changed between the two commits (the
+test cases' raw files are written at test time since fbd5e51's parent). The
+figures below are from those runs, schematic blocks with the sense core and
+mirror extracted (capacitance only); the README and the datasheet give the
+tables of the run of fbd5e51.
 
 Every over-power row was met: opp_trip_power -1.115 to +3.777 % over 50
 samples, opp_supply_tracking -0.120, +0.521 and +1.304 % at 3.0, 3.3 and
@@ -1912,12 +1918,13 @@ test_dwell_rule at most 1.249 us (ss_cold) and quiescent 73.12 uA with OPP
 low, against 46.49 uA in the run of eef51b0 before the converter, which
 draws 28.5 to 28.8 uA in both modes (section 8.2).
 
-The ngspice runs of that spec check add up to 36,110 core-seconds (from the
-run folders' file times): trip_dc 12,636 s in 153 runs (82.6 s a run),
-sense_dc 6344 s in 105, opp_trip 5006 s in 53, test_trip 2485 s and
-test_trip_opp 2475 s in 5 each, the three release-4 channel benches 4207 s,
-channel_opp 895 s and the rest 2062 s. The over-power rows and trip_supply
-take about 9,600 of them, about 20 minutes over 8 cores, against the 5
+The ngspice runs of the spec check of fbd5e51 add up to 34,553
+core-seconds (from the run folders' file times; 36,110 in the run of
+ec6f766): trip_dc 11,154 s in 153 runs (72.9 s a run), sense_dc 6638 s in
+105, opp_trip 4453 s in 53, test_trip 2685 s and test_trip_opp 2630 s in 5
+each, the three release-4 channel benches 3970 s, channel_opp 904 s and the
+rest 2119 s. The over-power rows and trip_supply take about 9,200 of them,
+about 19 minutes over 8 cores, against the 5
 minutes that release 5 may add; the first run's record of this section put
 most of the slower runs down to the machine, which section 8.6 corrects.
 Neither the 5 nor the 30 minutes are met (signoff/pending).

@@ -160,7 +160,7 @@ D31    The 30-minute sign-off was spent by        make profile (design notes, se
        release 4. Release 4 at most 20 minutes.   the CI time                               on c5443ef and 36.9 on eef51b0 with the same benches: not
                                                                                             within 20, and within 30 only at the faster speeds
                                                                                             (design notes, section 7.6). With the over-power mode
-                                                                                            84.9 minutes on ec6f766: its rows take about 9,600
+                                                                                            81.2 minutes on fbd5e51: its rows take about 9,200
                                                                                             core-seconds, and its converter makes each channel run
                                                                                             about 1.8 times as long (design notes, sections 8.5 and
                                                                                             8.6). Not within 30, nor within release 4's time and 5

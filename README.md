@@ -74,7 +74,7 @@ schematics. Rows that are not met, and parts not built, would be listed with
 their reasons in signoff/pending, which CI prints.
 
 <!-- results: written by scripts/tables.py, do not edit -->
-Run: `signoff run signoff/shemon.toml` on commit ec6f766.
+Run: `signoff run signoff/shemon.toml` on commit fbd5e51.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ extraction (parasitics = "rc") of each drawn block at every corner of its own co
 <!-- end of review-rc -->
 
 That run is the sign-off step of `.ci/run` on a clean clone of commit
-ec6f766, and all three configurations ended SIGNOFF PASS: every row is met
+fbd5e51, and all three configurations ended SIGNOFF PASS: every row is met
 at every corner and sample the limits and signoff/shemon.toml name, the four
 planted faults of signoff/shemon.toml were caught, and so were the layout
 faults of signoff/sense_core.toml and signoff/sense_mirror.toml. The netlist
@@ -152,7 +152,7 @@ column is signoff's own label. The sequencer rows come from the RTL in
 Icarus and from the routed netlist in OpenSTA, and model_agreement and
 model_trip_agreement compare the Verilog-A model with the transistors. The
 open items in signoff/pending are the kit's Rparasitic resistor, which
-signoff refuses ('tool:' row), and the time of `.ci/run`, 84.9 minutes in the
+signoff refuses ('tool:' row), and the time of `.ci/run`, 81.2 minutes in the
 run above against the 30 minutes that releases 4 to 6 share (section 4).
 The review-rc table above comes from commit eef51b0; neither drawn block nor
 its configuration has changed since, and it was not rerun. The datasheet's
@@ -234,13 +234,13 @@ characteristics and curves from the last sign-off run.
 `.ci/run` installs the Python packages in a virtual environment, runs the
 tests, draws and extracts the drawn blocks, builds the sequencer for d_cosim
 and then runs the sign-off of every configuration in signoff/, the drawn
-blocks' own beside the channel's. On a clean clone of commit ec6f766 with an
-empty HOME, and nothing else running, it took 84.9 minutes (5093 s) on 8
+blocks' own beside the channel's. On a clean clone of commit fbd5e51 with an
+empty HOME, and nothing else running, it took 81.2 minutes (4875 s) on 8
 cores, against 36.9 minutes (2212 s) for release 4 on commit eef51b0 and 20.1
 minutes (1207 s) for the same release 4 benches in its fastest run. Part of
 that is the machine's speed, which moves by up to a factor of two from run to
-run, and most of it is the over-power mode: its rows add about 9,600 of
-the 36,110 core-seconds of the spec check's ngspice runs, and its converter,
+run, and most of it is the over-power mode: its rows add about 9,200 of
+the 34,553 core-seconds of the spec check's ngspice runs, and its converter,
 biased in both modes, makes every channel run about 1.8 times as long (trip_dc at tt 83.8 s against 46.6 s on commit
 c41bb64, one run each on the same machine; design notes, sections 7.6, 8.5
 and 8.6). The time is not within the 30 minutes that releases 4 to 6 share,
@@ -250,31 +250,31 @@ test_trip, test_trip_opp and the channel benches, the longest runs, start
 last.
 
 <!-- times: written by scripts/tables.py, do not edit -->
-The sign-off run took 84.9 minutes (5093 s) on 8 cores. One run of each bench at tt took, under the load of that run:
+The sign-off run took 81.2 minutes (4875 s) on 8 cores. One run of each bench at tt took, under the load of that run:
 
 | Bench | Minutes at tt |
 |---|---|
-| channel | 2.1 |
-| channel_opp | 3.0 |
-| channel_shorts | 3.5 |
-| channel_supplies | 5.8 |
+| channel | 2.8 |
+| channel_opp | 2.8 |
+| channel_shorts | 3.2 |
+| channel_supplies | 4.9 |
 | comparator_delay | 0.2 |
-| comparator_delay_opp | 0.7 |
-| model_check | 3.0 |
-| opp_step | 1.5 |
-| opp_trip | 1.3 |
-| opp_vref | 4.3 |
-| quiescent | 0.8 |
-| quiescent_opp | 1.1 |
-| sense_dc | 1.0 |
+| comparator_delay_opp | 0.5 |
+| model_check | 2.8 |
+| opp_step | 1.6 |
+| opp_trip | 1.4 |
+| opp_vref | 4.8 |
+| quiescent | 0.9 |
+| quiescent_opp | 0.8 |
+| sense_dc | 1.2 |
 | sense_loop | 0.2 |
-| sense_pin | 1.1 |
-| sequencer_flow | 1.3 |
+| sense_pin | 1.0 |
+| sequencer_flow | 1.2 |
 | sequencer_reset | 0.0 |
 | sequencer_tb | 0.0 |
-| test_trip | 8.6 |
-| test_trip_opp | 8.1 |
-| trip_dc | 1.6 |
+| test_trip | 9.0 |
+| test_trip_opp | 8.7 |
+| trip_dc | 1.3 |
 | trip_step | 1.4 |
 | vrc_loop | 0.0 |
 <!-- end of times -->

@@ -280,8 +280,8 @@ profile-notes:
 # ------------------------------------------------------------------------------
 # Over-power mode
 # ------------------------------------------------------------------------------
-# Largest VIN slew while on at 100 mA that does not set the latch, in both
-# modes at every corner, for the datasheet's operating conditions
+# Largest rising VIN slew while on at 100 mA that does not set the latch, in
+# both modes at every corner, for the datasheet's operating conditions
 OPP_SLEW := build/opp_slew
 
 .PHONY: opp-slew

@@ -671,14 +671,19 @@ Load when OPP changes while on             at most 85 % of the lower of 120 mA a
                                            P_TH / VIN (94 mA at VIN 3.6 V)
 Load while VIN ramps 0.6 V in 10 us        at most 85 % of P_TH / VIN at the VIN reached,
                                            less C dV/dt of the load capacitance
+VIN fall while the switch is on            at most 0.6 V in 10 us. A faster fall can set
+                                           the latch, and a fall of 0.6 V in 0.6 us sets
+                                           it with 10 nF on VOUT at 85 % of P_TH / VIN
+                                           (94 mA from VIN 3.6 V).
 Load during turn-on with OPP high          at most 70 mA, and at most 85 % of P_TH / VIN
                                            less the 30 mA of turn-on current
 =========================================  ===============================================
 
 A rise of VIN while the switch is on drives C dV/dt of the load capacitance
 through the switch, which the comparator counts as load: 0.6 V in 1 us into
-100 nF adds 60 mA. The largest slew that does not set the latch at 100 mA
-into 100 nF is given in the following table for each corner and mode.
+100 nF adds 60 mA. The largest slew of a rising VIN that does not set the
+latch at 100 mA into 100 nF is given in the following table for each corner
+and mode. A falling VIN is limited by the table of conditions above.
 
 .. slew: written by scripts/opp_slew.py, do not edit
 

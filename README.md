@@ -220,8 +220,8 @@ the same on the commit before the drawn mirror and the merged netlists.
 `make review-vrc` runs the voltage-to-resistance converter's block benches
 (reference error against VIN and VREF, loop margins, settling after a VIN
 ramp) at every corner and 30 mismatch draws at tt and ff_cold, and `make
-opp-slew` finds the largest VIN slew while on at 100 mA that does not trip,
-in both modes at every corner, and writes the datasheet's table of it.
+opp-slew` finds the largest rising VIN slew while on at 100 mA that does not
+trip, in both modes at every corner, and writes the datasheet's table of it.
 `make sequencer-tb`, `make sequencer-reset`
 and `make sequencer-flow` run the sequencer's Icarus testbench, its reset
 test and its flow through the stock OpenROAD flow (routing and timing at the

@@ -674,7 +674,7 @@ Load while VIN ramps 0.6 V in 10 us        at most 85 % of P_TH / VIN at the VIN
 VIN fall while the switch is on            at most 0.6 V in 10 us. A faster fall can set
                                            the latch, and a fall of 0.6 V in 0.6 us sets
                                            it with 10 nF on VOUT at 85 % of P_TH / VIN
-                                           (94 mA from VIN 3.6 V).
+                                           (94 mA at VIN 3.6 V).
 Load during turn-on with OPP high          at most 70 mA, and at most 85 % of P_TH / VIN
                                            less the 30 mA of turn-on current
 =========================================  ===============================================

@@ -220,5 +220,5 @@ D41    The headroom table left out ss_hot, where  make review-vrc (vrc_tb at ss_
        VG reaches 2.58 V at 3.0 V (minor).
 D42    A VIN fall of 0.6 V in 0.6 us at 94 mA     datasheet, section 9                      Stated. The converter is unchanged.
        into 10 nF sets the latch, as A2 loses
-       DB. Falls limited to 0.6 V in 10 us.
+       DB. The datasheet limits VIN falls.
 =====  =========================================  ========================================  ===========================================================
